@@ -1,0 +1,31 @@
+.subckt wdrv D WE BOOST ASSIST DL DLB NBL VDD VSS
+* DATA DECODE
+XID D DB VDD VSS inv wn=0.3u wp=0.6u
+XN1 WE D W1B VDD VSS nand2 wn=0.6u wp=0.6u   $ low while writing 1
+XN0 WE DB W0B VDD VSS nand2 wn=0.6u wp=0.6u  $ low while writing 0
+
+* PULL-UPS
+MPU1 DL W1B VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u   $ holds the high side against half-selected leakage
+MPU0 DLB W0B VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u  $ same as MPU1
+
+* PULL-DOWN GATES
+* These inverters return to NBL rather than VSS. A pull-down whose gate rested at VSS would turn
+* on once NBL went below VSS and feed the pull-up's current into the boosted node.
+MGP1 G1 W1B VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u  $ turns the pull-down on within 50 ps
+MGN1 G1 W1B NBL VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ holds the gate at NBL
+MGP0 G0 W0B VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u  $ same as MGP1
+MGN0 G0 W0B NBL VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ same as MGN1
+
+* PULL-DOWNS
+MPD1 DLB G1 NBL VSS sg13_lv_nmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u  $ discharges 30 fF of bit and data line in 0.3 ns through the mux
+MPD0 DL G0 NBL VSS sg13_lv_nmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u   $ same as MPD1
+
+* CLAMP
+* The clamp opens only while BOOST is high and a code is set, so at code 0 its falling gate never
+* couples NBL below VSS.
+XCN BOOST ASSIST CLOB VDD VSS nand2 wn=0.3u wp=0.3u
+XCI CLOB CLO VDD VSS inv wn=0.3u wp=0.6u
+MCGP CLG CLO VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u  $ closes the clamp within 50 ps at the end of the window
+MCGN CLG CLO NBL VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ holds the gate at NBL so the open clamp stays off
+MCL NBL CLG VSS VSS sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u     $ sinks the write current at under 50 mV; its drain adds 1 fF to Cp
+.ends wdrv
