@@ -1,10 +1,10 @@
 * Word line: 55 um of Metal3 across 16 columns, 0.092 fF/um from the kit's tech LEF raised to
 * 0.13 fF/um for coupling, 7 fF.
 .subckt array WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PREB SEL0 SEL1 SEL2 SEL3 SELB0 SELB1 SELB2 SELB3 D0 D1 D2 D3 WE BOOST T0 T1 T2 SAE Q0 Q1 Q2 Q3 VDD VSS
-XS0 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PREB SEL0 SEL1 SEL2 SEL3 SELB0 SELB1 SELB2 SELB3 D0 WE BOOST T0 T1 T2 SAE Q0 VDD VSS slice
-XS1 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PREB SEL0 SEL1 SEL2 SEL3 SELB0 SELB1 SELB2 SELB3 D1 WE BOOST T0 T1 T2 SAE Q1 VDD VSS slice
-XS2 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PREB SEL0 SEL1 SEL2 SEL3 SELB0 SELB1 SELB2 SELB3 D2 WE BOOST T0 T1 T2 SAE Q2 VDD VSS slice
-XS3 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PREB SEL0 SEL1 SEL2 SEL3 SELB0 SELB1 SELB2 SELB3 D3 WE BOOST T0 T1 T2 SAE Q3 VDD VSS slice
+XS0 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PREB SEL0 SEL1 SEL2 SEL3 SELB0 SELB1 SELB2 SELB3 D0 WE BOOST T0 T1 T2 VSS SAE Q0 VDD VSS slice
+XS1 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PREB SEL0 SEL1 SEL2 SEL3 SELB0 SELB1 SELB2 SELB3 D1 WE BOOST T0 T1 T2 VSS SAE Q1 VDD VSS slice
+XS2 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PREB SEL0 SEL1 SEL2 SEL3 SELB0 SELB1 SELB2 SELB3 D2 WE BOOST T0 T1 T2 VSS SAE Q2 VDD VSS slice
+XS3 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PREB SEL0 SEL1 SEL2 SEL3 SELB0 SELB1 SELB2 SELB3 D3 WE BOOST T0 T1 T2 VSS SAE Q3 VDD VSS slice
 
 * WORD-LINE WIRE
 CWL0 WL0 VSS 7f

@@ -50,10 +50,10 @@ XBO1 ACTD WRITE BOOSTB VDD VSS nand2
 XBO2 BOOSTB BOOST VDD VSS inv wn=0.6u wp=1.2u   $ four write drivers and boost banks
 
 * WRITE ENABLE AND PRECHARGE
-XBZ ACT ACTE BUSYB VDD VSS nor2
-XBI BUSYB BUSY VDD VSS inv
+* The busy NOR drives LOPEN itself, so the latches close one gate after ACT and the hold time stays short.
+XBZ ACT ACTE LOPEN VDD VSS nor2 wn=0.9u wp=2.4u   $ twelve latches and 60 um of wire, about 30 fF
+XBI LOPEN BUSY VDD VSS inv
 XWE1 BUSY WRITE WEB VDD VSS nand2
 XWE2 WEB WE VDD VSS inv wn=0.6u wp=1.2u   $ four write drivers
-XPR1 BUSYB PREB VDD VSS inv wn=1.2u wp=2.4u   $ 32 bit-line and 8 data-line precharge gates, about 40 fF
-XLO1 BUSY LOPEN VDD VSS inv wn=0.6u wp=1.2u   $ twelve latches and 60 um of wire
+XPR1 LOPEN PREB VDD VSS inv wn=1.2u wp=2.4u   $ 32 bit-line and 8 data-line precharge gates, about 40 fF
 .ends ctrl

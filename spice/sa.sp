@@ -1,13 +1,13 @@
 .subckt sa SAE DL DLB Q VDD VSS
 
 * STRONGARM LATCH
-MTAIL tail SAE VSS VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ strong enough for a short SAE-to-Q delay at ss, cold
+MTAIL tail SAE VSS VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ a 4 um tail was no faster at ss, cold and kicks back harder
 MINL left DL tail VSS sg13_lv_nmos w=2u l=0.25u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ area sets offset, kept near 1 fF on the data line
 MINR right DLB tail VSS sg13_lv_nmos w=2u l=0.25u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ matched to MINL
-MNL setb resetb left VSS sg13_lv_nmos w=1.5u l=0.25u ad=0.51p as=0.51p pd=3.68u ps=3.68u $ longer than minimum for matching
-MNR resetb setb right VSS sg13_lv_nmos w=1.5u l=0.25u ad=0.51p as=0.51p pd=3.68u ps=3.68u $ matched to MNL
-MPL setb resetb VDD VDD sg13_lv_pmos w=1u l=0.25u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ restores the losing side to VDD
-MPR resetb setb VDD VDD sg13_lv_pmos w=1u l=0.25u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ matched to MPL
+MNL setb resetb left VSS sg13_lv_nmos w=1u l=0.2u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ longer than minimum for matching
+MNR resetb setb right VSS sg13_lv_nmos w=1u l=0.2u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ matched to MNL
+MPL setb resetb VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ restores the losing side to VDD
+MPR resetb setb VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ matched to MPL
 
 * RESET WHILE SAE IS LOW
 MRSL setb SAE VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ recharges its output within a short SAE low phase
@@ -16,11 +16,11 @@ MRIL left SAE VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=
 MRIR right SAE VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ matched to MRIL
 
 * NAND LATCH
-MSETP state setb VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ set edge drives one gate pair
+MSETP state setb VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ narrow, its gate load follows the stored state and skews the offset
 MSETF state stateb VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ equal to MSETP
 MSETN1 state stateb setstack VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ stack of two, widened
 MSETN2 setstack setb VSS VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ SETB at the foot so its load does not follow the stored state
-MRSTP stateb resetb VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ mirrors the set gate so SETB and RESETB see one load
+MRSTP stateb resetb VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ as MSETP
 MRSTF stateb state VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ equal to MRSTP
 MRSTN1 stateb state resetstack VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ stack of two, widened
 MRSTN2 resetstack resetb VSS VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ RESETB at the foot, as on the set side

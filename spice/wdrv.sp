@@ -1,4 +1,4 @@
-.subckt wdrv D WE BOOST ASSIST DL DLB NBL VDD VSS
+.subckt wdrv D WE BOOST ASSIST DL DLB NBL VREF VDD VSS
 * DATA DECODE
 XID D DB VDD VSS inv wn=0.3u wp=0.6u
 XN1 WE D W1B VDD VSS nand2 wn=0.6u wp=0.6u   $ low while writing 1
@@ -21,11 +21,12 @@ MPD1 DLB G1 NBL VSS sg13_lv_nmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=
 MPD0 DL G0 NBL VSS sg13_lv_nmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u   $ same as MPD1
 
 * CLAMP
+* VREF is the low reference of the write, VSS in the array; the write-margin bench raises it.
 * The clamp opens only while BOOST is high and a code is set, so at code 0 its falling gate never
 * couples NBL below VSS.
 XCN BOOST ASSIST CLOB VDD VSS nand2 wn=0.3u wp=0.3u
 XCI CLOB CLO VDD VSS inv wn=0.3u wp=0.6u
 MCGP CLG CLO VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u  $ closes the clamp within 50 ps at the end of the window
 MCGN CLG CLO NBL VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ holds the gate at NBL so the open clamp stays off
-MCL NBL CLG VSS VSS sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u     $ sinks the write current at under 50 mV; its drain adds 1 fF to Cp
+MCL NBL CLG VREF VSS sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u     $ sinks the write current at under 50 mV; its drain adds 1 fF to Cp
 .ends wdrv

@@ -1,0 +1,37 @@
+SIGNOFF ?= signoff
+CONFIGS := $(wildcard signoff/*.toml)
+RUNS := $(filter-out %.limits.toml,$(CONFIGS))
+PYTHON ?= python3
+
+.PHONY: pattern test unit signoff generated crossings clean
+
+# MAIN JOB
+pattern: generated
+	$(SIGNOFF) sim signoff/sram64x4.toml pattern --corner typical --samples 0
+	@sed -n '/^cycle  word/,/^write_read_ok/p' build/signoff/sram64x4.sim.pattern/spec/pattern/typical/post.log
+
+# TESTS
+test: unit generated signoff
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+generated:
+	mkdir -p build
+	$(PYTHON) benches/gen_pattern.py build/pattern.sp
+	cmp build/pattern.sp benches/pattern.sp
+
+signoff:
+	@status=0; for config in $(RUNS); do \
+	  $(SIGNOFF) run $$config || status=1; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+# LONGER SWEEPS
+crossings:
+	for corner in slow fast sf_cold fs_hot; do \
+	  $(SIGNOFF) sim signoff/sram64x4.toml pattern --corner $$corner --samples 0 || exit 1; \
+	done
+
+clean:
+	rm -rf build

@@ -1,0 +1,120 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in it. The table keeps
+each finding with its failing case, how serious it is, what was done and which run covers it.
+"Not yet" means the part that covers it comes later, and the item stands in signoff/pending.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The input latches reopened while the word line, WE and BOOST were still up, so new data
+       reached the write driver mid-write and a word-line glitch could copy a row.
+     - serious
+     - The access is self-timed from CLK rising. LOPEN is the busy NOR of ACT and the delayed
+       tail, so the latches open only once the word line, WE and BOOST are down. WLEN enters the
+       low predecoder.
+     - pattern bench, inputs moving 1.0 ns after each rising edge, alternating data
+   * - R2
+     - One guard step (about 27 mV at slow) cannot carry a just-passing code to 50 mV of margin.
+     - serious
+     - The cell writes without assist at every corner (doc/bitcell.md), so the margin at the
+       production code is several times 50 mV. The model's write rule is not built yet.
+     - write_margin (wmargin bench); model and ctrl bench not yet
+   * - R3
+     - The trim bench could not see sigma, because rows without samples load nominal models.
+     - serious
+     - The trim bench will run its own 30 fixed-seed samples with the wmargin seeds.
+     - not yet (trim bench)
+   * - R4
+     - A physical checkerboard with column = row mod 4 makes every word 0000 or 1111, and Q holds
+       between reads, so a dead SAE still passes 120 of 128 bits.
+     - serious
+     - 0101 on even rows and 1010 on odd rows, cells preset to the inverse of the first write,
+       Q preset to the inverse of the first read, the inverse read from row 15 down, each bit
+       judged at the end of its own read cycle.
+     - function_typical, function_corners; the planted SAE fault is not yet built
+   * - R5
+     - The model's access time used the bit-line capacitance alone and counted the word-line delay.
+     - serious
+     - The model will take its read time from the ctrl, sdelay, rowdec and sa block delays.
+     - not yet (model_access)
+   * - R6
+     - The smallest MIM broke MIM.f and TM1.a.
+     - serious
+     - Units of 1.15 um MIMs, TopMetal1 widened to 1.64 um when drawn.
+     - not yet (DRC of the drawn wcol)
+   * - R7
+     - The ballast bank overshot at fast, and series midpoints had no DC path.
+     - serious
+     - Series pairs only, every unit on NBL, each midpoint held by a PMOS to VDD outside the
+       boost (see the second review, case 2).
+     - nbl bench at every corner, Cp printed by the nbl bench
+   * - R8
+     - The controller wrapped from code 7 to code 0.
+     - serious
+     - The controller will saturate at 7 and flag a missing guard step or no pass.
+     - not yet (ctrl bench)
+   * - R9
+     - The off pull-down and the clamp turn on when NBL goes below VSS with their gates at VSS.
+     - serious
+     - Their gate inverters return to NBL, so an off gate follows NBL down.
+     - nbl bench (level at the end of the window), undershoot_top at every corner
+   * - R10
+     - A stuck row-address bit still reads 128 of 128.
+     - serious
+     - Own decode bench over all 64 addresses.
+     - decode bench at typical and slow
+   * - R11
+     - The boost window followed the bench clock.
+     - minor
+     - The window is self-timed by sdelay, and the nbl bench drives its column through ctrl.
+     - nbl bench
+   * - R12
+     - The pattern bench may take 23 to 40 minutes a corner.
+     - minor
+     - No forced time step between edges (maximum step 2 ns), KLU, only the needed nodes saved.
+       The measured time is in the README.
+     - CI run of the pattern bench
+   * - R13
+     - The hardest write can be hot rather than cold, depending on the access length.
+     - serious
+     - The cell was chosen from a static and dynamic write-trip sweep over the five corners and
+       sf at 125 C, 1.08 and 1.32 V (doc/bitcell.md). The chosen cell writes without assist at
+       every point.
+     - doc/bitcell.md; function_corners
+   * - R14
+     - The undershoot is a short pulse, and smaller at the far cell.
+     - serious
+     - The wmargin bench raises the write driver's low reference within the macro's own
+       word-line pulse, and the undershoot rows name their node.
+     - write_margin, undershoot_top, undershoot_top_fast
+   * - R15
+     - A clamp left open after the pulse let a non-flipping cell pull its bit line up, and the
+       falling clamp gate coupled NBL down at code 0.
+     - serious
+     - The clamp follows BOOST three gates later and the plates seven, so it closes before the
+       plates rise. It opens only when a code is set (ASSIST).
+     - nbl bench at code 0, pattern bench
+   * - R16
+     - The sense enable and the read current do not track over temperature.
+     - serious
+     - The access bench reads the value opposite to the last Q and prints the split at SAE at
+       every corner and at slow, 125 C.
+     - read_access at -40 and 125 C, own split row
+   * - R17
+     - The pattern bench did not look at 192 of the 256 cells, nor at Q during writes.
+     - minor
+     - The pattern bench also scores every cell at the end, Q changes during writes and
+       deselected cycles, and a write then read of one word.
+     - own rows pattern_disturb, pattern_q_hold, pattern_write_read
