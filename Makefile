@@ -3,7 +3,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 
-.PHONY: pattern test unit signoff generated crossings clean
+.PHONY: pattern test unit signoff generated crossings writetrip clean
 
 # MAIN JOB
 pattern: generated
@@ -35,3 +35,13 @@ crossings:
 
 clean:
 	rm -rf build
+
+writetrip:
+	for corner in typical slow fast sf_cold fs_hot; do \
+	  $(SIGNOFF) sim signoff/sram64x4.toml writetrip_static --corner $$corner --samples 0 || exit 1; \
+	  $(SIGNOFF) sim signoff/sram64x4.toml writetrip_dynamic --corner $$corner --samples 0 || exit 1; \
+	done
+	for vdd in 1.08 1.32; do \
+	  $(SIGNOFF) sim signoff/sram64x4.toml writetrip_static --corner sf_cold --at temp=125,vdd=$$vdd --samples 0 || exit 1; \
+	  $(SIGNOFF) sim signoff/sram64x4.toml writetrip_dynamic --corner sf_cold --at temp=125,vdd=$$vdd --samples 0 || exit 1; \
+	done
