@@ -28,10 +28,8 @@ signoff:
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 # LONGER SWEEPS
-crossings:
-	for corner in slow fast sf_cold fs_hot; do \
-	  $(SIGNOFF) sim signoff/sram64x4.toml pattern --corner $$corner --samples 0 || exit 1; \
-	done
+crossings: generated
+	$(SIGNOFF) sim signoff/sram64x4.toml pattern --corner slow,fast,sf_cold,fs_hot --samples 0 -j 4
 
 clean:
 	rm -rf build
@@ -42,6 +40,6 @@ writetrip:
 	  $(SIGNOFF) sim signoff/sram64x4.toml writetrip_dynamic --corner $$corner --samples 0 || exit 1; \
 	done
 	for vdd in 1.08 1.32; do \
-	  $(SIGNOFF) sim signoff/sram64x4.toml writetrip_static --corner sf_cold --at temp=125,vdd=$$vdd --samples 0 || exit 1; \
-	  $(SIGNOFF) sim signoff/sram64x4.toml writetrip_dynamic --corner sf_cold --at temp=125,vdd=$$vdd --samples 0 || exit 1; \
+	  $(SIGNOFF) sim signoff/sram64x4.toml writetrip_static --corner sf_cold --at temp=125 --at vdd=$$vdd --samples 0 || exit 1; \
+	  $(SIGNOFF) sim signoff/sram64x4.toml writetrip_dynamic --corner sf_cold --at temp=125 --at vdd=$$vdd --samples 0 || exit 1; \
 	done

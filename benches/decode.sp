@@ -133,6 +133,8 @@ let half = @vdd[dc] / 2
 * The grid is 50 ps, so address k is sampled at index 80 k + 37, the middle of its enable pulse.
 let errors = 0
 let good = 0
+let lowworst = 0
+let highworst = 2 * half
 let row = 0
 while row lt 16
   let column = 0
@@ -145,8 +147,10 @@ while row lt 16
       let level = {$name}[$&sample]
       if line = row
         let wrong = wrong + (level lt half)
+        let highworst = highworst - (level lt highworst) * (highworst - level)
       else
         let wrong = wrong + (level gt half)
+        let lowworst = lowworst + (level gt lowworst) * (level - lowworst)
       end
       let line = line + 1
     end
@@ -158,13 +162,17 @@ while row lt 16
       let levelb = {$name}[$&sample]
       if line = column
         let wrong = wrong + (level lt half) + (levelb gt half)
+        let highworst = highworst - (level lt highworst) * (highworst - level)
+        let lowworst = lowworst + (levelb gt lowworst) * (levelb - lowworst)
       else
         let wrong = wrong + (level gt half) + (levelb lt half)
+        let lowworst = lowworst + (level gt lowworst) * (level - lowworst)
+        let highworst = highworst - (levelb lt highworst) * (highworst - levelb)
       end
       let line = line + 1
     end
     if wrong gt 0
-      echo "error: address $&row,$&column has $&wrong wrong lines"
+      echo "row $&row, way $&column: $&wrong wrong lines"
     end
     let errors = errors + wrong
     let good = good + (wrong = 0)
@@ -174,5 +182,7 @@ while row lt 16
 end
 echo "onehot_errors = $&errors"
 echo "addresses_ok = $&good"
+echo "low_worst_v = $&lowworst"
+echo "high_worst_v = $&highworst"
 .endc
 .end
