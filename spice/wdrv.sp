@@ -26,7 +26,16 @@ MPD0 DL G0 NBL VSS sg13_lv_nmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3
 * couples NBL below VSS.
 XCN BOOST ASSIST CLOB VDD VSS nand2 wn=0.3u wp=0.3u
 XCI CLOB CLO VDD VSS inv wn=0.3u wp=0.6u
+XCD1 CLOB CD1 VDD VSS inv
+XCD2 CD1 CD2 VDD VSS inv
+XCD3 CD2 CLOD VDD VSS inv
+XCS CLOB CLOD CLS VDD VSS nor2
+
+* The gate is first pulled to VSS while NBL is still clamped, so its charge goes to VSS and not
+* into the floating NBL. Two gates later it is handed to NBL, before the plates fall, and then
+* follows NBL down so the open clamp stays off.
 MCGP CLG CLO VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u  $ closes the clamp within 50 ps at the end of the window
-MCGN CLG CLO NBL VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ holds the gate at NBL so the open clamp stays off
-MCL NBL CLG VREF VSS sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u     $ sinks the write current at under 50 mV; its drain adds 1 fF to Cp
+MCGS CLG CLS VSS VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u  $ empties the gate within 20 ps, during the two-gate pulse CLS
+MCGN CLG CLOD NBL VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ holds the gate at NBL through the boost
+MCL NBL CLG VREF VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u  $ the write current is spent before BOOST, so a small clamp holds NBL; small gate and drain charge on NBL
 .ends wdrv

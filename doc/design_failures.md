@@ -37,3 +37,17 @@ simulation of the schematic unless it says otherwise.
 - Cause: the start flip-flop powers up in either state.
 - Fix: none in the circuit. At power-up the stored data is undefined and CEN is low in use, and the
   word line stays low without CEN. The benches preset the flip-flop with .ic.
+
+## Undershoot short at slow, and not monotonic
+
+- Seen: the first nbl runs gave 95 mV at the far cell at slow against the 120 mV that the
+  specification asks, and codes 1 and 2 gave no more than code 0 at four of five corners.
+- Cause: two losses. The clamp's gate was discharged through its NBL-returning pull-down after
+  NBL had begun to float, so NBL rose by 46 to 60 mV before the plates fell, which is about two
+  codes at slow. Then the written cell drains the pulse through the mux while the plates are still
+  falling, so the far cell sees about 40 mV less than NBL.
+- Fix: the clamp's gate is first emptied to VSS by a two-gate pulse while NBL is still clamped, and
+  only then handed to NBL, before the plates fall. The clamp was cut from 1.5 to 0.6 um since the
+  write current has ended before BOOST. The units were raised from 1.15 to 1.3 um MIMs, so the
+  bank gives the far cell 135 mV at slow and at most 201 mV at the mux end at fast (nbl bench at
+  the five corners and at fast, -40 C, schematic).
