@@ -73,7 +73,7 @@ CSELB3 selb3 0 13f
 * A bench copy of one unit's MIM, charged to VDD, gives the unit value at the corner.
 VUNIT units 0 pwl(0 0 0.1n 0 0.2n {vdd})
 RUNIT units unit 200
-XUNIT unit 0 cap_cmim w=1.15u l=1.15u
+XUNIT unit 0 cap_cmim w=1.3u l=1.3u
 
 * START STATE
 * Every cell holds 0, so each one on the written column has its high node on BLB, the side
@@ -98,7 +98,7 @@ XUNIT unit 0 cap_cmim w=1.15u l=1.15u
 
 .control
 set num_threads=1
-save v(vdd) v(x.xw.xb.plate2) v(boost) v(wl15) v(x.xw.nbl) v(x.blb0) v(x.xw.xc.fb4) v(x.xw.xc.x15.q) v(x.xw.xc.x15.qb) i(vunit)
+save v(x.xw.xb.m0) v(x.xw.xb.m1) v(x.xw.xb.m3) v(vdd) v(x.xw.xb.plate2) v(boost) v(wl15) v(x.xw.nbl) v(x.blb0) v(x.xw.xc.fb4) v(x.xw.xc.x15.q) v(x.xw.xc.x15.qb) i(vunit)
 set tend = 9n
 set minstep = 1e6
 
@@ -218,6 +218,20 @@ echo "min_step_mv = $minstep"
 echo "unselected_flips = $&flips"
 echo "end_mv = $&end_far"
 echo "cp_ff = $&cp"
+
+* BANK MIDPOINTS
+meas tran mid_one min v(x.xw.xb.m0) from=boost_on to=$tend
+meas tran mid_two min v(x.xw.xb.m1) from=boost_on to=$tend
+meas tran mid_four min v(x.xw.xb.m3) from=boost_on to=$tend
+let mid_min = mid_one
+if mid_two lt mid_min
+  let mid_min = mid_two
+end
+if mid_four lt mid_min
+  let mid_min = mid_four
+end
+let mid_mv = 1000*mid_min
+echo "mid_min_mv = $&mid_mv"
 rusage time
 .endc
 .end
