@@ -1,16 +1,14 @@
-import importlib.util
 import os
 import subprocess
 import sys
 from pathlib import Path
 
+import pattern_check
+
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "benches" / "pattern_check.py"
 CASES = ROOT / "tests" / "cases"
 
-specification = importlib.util.spec_from_file_location("pattern_check", SCRIPT)
-pattern_check = importlib.util.module_from_spec(specification)
-specification.loader.exec_module(pattern_check)
 
 VDD = 1.2
 

@@ -1,16 +1,14 @@
-import importlib.util
 import re
 import subprocess
 import sys
 from pathlib import Path
 
+import power_ic
+
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "benches" / "power_ic.py"
 DECK = ROOT / "benches" / "power.sp"
 
-specification = importlib.util.spec_from_file_location("power_ic", SCRIPT)
-power_ic = importlib.util.module_from_spec(specification)
-specification.loader.exec_module(power_ic)
 
 SETTING = re.compile(r"v\(([\w.]+)\.(q|qb)\)=(\{vdd\}|0)")
 

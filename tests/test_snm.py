@@ -1,4 +1,3 @@
-import importlib.util
 import os
 import shutil
 import subprocess
@@ -7,13 +6,12 @@ from pathlib import Path
 
 import pytest
 
+import snm
+
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "benches" / "snm.py"
 CASES = ROOT / "tests" / "cases"
 
-specification = importlib.util.spec_from_file_location("snm", SCRIPT)
-snm = importlib.util.module_from_spec(specification)
-specification.loader.exec_module(snm)
 
 
 def case(name):
