@@ -103,8 +103,8 @@ Findings of the first review
      - A clamp left open after the pulse let a non-flipping cell pull its bit line up, and the
        falling clamp gate coupled NBL down at code 0.
      - serious
-     - The clamp follows BOOST three gates later and the plates seven, so it closes before the
-       plates rise. It opens only when a code is set (ASSIST).
+     - The clamp follows BOOST two gates later and the plates seven, on both edges, so it closes
+       before the plates rise. It opens only when a code is set (ASSIST).
      - nbl bench at code 0, pattern bench
    * - R16
      - The sense enable and the read current do not track over temperature.
@@ -118,3 +118,59 @@ Findings of the first review
      - The pattern bench also scores every cell at the end, Q changes during writes and
        deselected cycles, and a write then read of one word.
      - own rows pattern_disturb, pattern_q_hold, pattern_write_read
+
+Findings of the second review
+-----------------------------
+
+A second reading of the plan and the specification raised five more cases. Each was checked with
+the shortest run that shows it, where the part exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A model that passes a code only with about 23 mV to spare, plus one guard step, can leave a
+       trimmed macro below 50 mV while write_margin and trim_code both pass.
+     - serious
+     - The cell writes without assist, so code 0 holds about 250 mV at slow and every pair of
+       adjacent codes holds 50 mV (wmargin bench). The production code is the first pass plus a
+       guard of two codes (code 2). The model's write check will pass a code when the cell at
+       mean less 3 sigma flips, as silicon does.
+     - write_margin; the model and trim bench are not yet built
+   * - S2
+     - Series midpoints held by an NMOS to VSS fall to -0.6 to -0.8 V in the boost and forward-bias
+       its junction next to the cells.
+     - serious
+     - Each midpoint is held at VDD by a PMOS outside the boost, so it falls to about VDD/2.
+       At fast the lowest midpoint is +0.58 V.
+     - own row boost_midpoint (nbl bench, every corner)
+   * - S3
+     - No run held the read split against the sense amplifier's offset, and the measured offset is
+       larger than the 12 mV budget.
+     - serious
+     - The offset sigma is 25 to 31 mV (saoffset bench, 30 samples a corner), so six sigma with the
+       mean and the history term needs 197 mV at fast. The weakest split is 824 mV (slow, -40 C).
+     - own rows sa_offset_sigma, read_split, read_split_slow_hot
+   * - S4
+     - A trim test that writes the checkerboard and its inverse can pass a code without flipping a
+       cell that is hard to write in one direction when the macro already holds the checkerboard.
+     - serious
+     - The controller will write and read the inverse, the checkerboard and the inverse again at
+       each code, and its bench gets a cell that is harder to write one way, preloaded.
+     - not yet (controller)
+   * - S5
+     - The Cp window of 28 to 55 fF ignored the loss at the far cell, so a drawn column of 45 fF
+       would miss 120 mV at slow.
+     - serious
+     - The first nbl runs showed the loss (40 mV at slow) and a further 50 mV lost to the clamp's
+       gate charge. The gate charge now goes to VSS and the units are 1.3 um MIMs, so the far cell
+       sees 135 mV at slow with Cp near 33 fF. Cp stays in the nbl bench's output, and the drawn
+       column must keep it where undershoot_top still holds at slow.
+     - undershoot_top, undershoot_top_fast, cp_ff of the nbl bench; the drawn column is not yet
+       built

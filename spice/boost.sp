@@ -4,7 +4,7 @@ XA T0 T1 T2 ASSISTB VDD VSS nor3
 XAI ASSISTB ASSIST VDD VSS inv
 
 * PLATE TIMING
-* Six stages put the plates behind the clamp in wdrv (three stages) on both edges, so the
+* Six stages put the plates behind the clamp gate in wdrv (two stages) on both edges, so the
 * plates fall only once the clamp is open and rise only once it has closed again.
 XD1 BOOST BD1 VDD VSS inv
 XD2 BD1 BD2 VDD VSS inv

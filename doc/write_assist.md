@@ -2,7 +2,7 @@
 
 The write driver pulls the low-going data line to NBL, and NBL rests on the write reference VREF (VSS in the array) through the clamp. During the boost window the clamp opens, if the trim code is nonzero, and the bank's plates fall, so NBL and the selected bit line are pushed below VSS. The bank holds seven units (weights 1, 2 and 4), and every unit stays connected to NBL at every code, so the step per code is VDD·u/(Cp + 7u).
 
-The boost window is the macro's own. BOOST rises one sdelay after ACT, and the word line falls one sdelay later, about 1.4 ns (typical) to 1.8 ns (slow) after BOOST. BOOST falls one more sdelay after the word line.
+The boost window is the macro's own. BOOST rises one sdelay after ACT, and the word line falls one sdelay later, about 1.4 ns (typical) to 1.8 ns (slow) after BOOST. BOOST falls about 0.9 ns after the word line.
 
 ## Benches
 
@@ -11,73 +11,73 @@ Both benches run one write column through ctrl, rowdec, coldec and one slice. Ev
 The operating point is solved with the `.ic` states held, rather than with `uic`. With `uic`, the states of nodes with no explicit capacitor were not applied, ctrl started an access at power-up and then ignored the CLK edge. Each run is one mismatch sample and keeps its draw across `alterparam` and `reset`.
 
 - nbl loops the code 0 to 7 in one run. The undershoot of a node is its lowest value from BOOST rising to the word line falling. After the word line falls, the mux is off and the bit line floats until precharge, and the falling word and select lines couple it 30 to 40 mV below VSS at every code. That dip would hide the low codes, so it is left out of the window. end_mv is the far-end undershoot at BOOST falling, at code 7. unselected_flips counts the other cells of the column that end flipped at code 7. The deck fails if the far cell is not written at any code.
-- Cp comes from the NBL step as the plates fall at code 7 (from its highest value after BOOST rises to its lowest after the plates fall), with Cp = 7u(VDD/ΔV - 1). The unit u is half the charge that a bench copy of one 1.15 um MIM takes from VDD. The cell drains NBL during the 50 ps plate edge, so Cp reads slightly high.
+- Cp comes from the NBL step as the plates fall at code 7 (from its highest value after BOOST rises to its lowest after the plates fall), with Cp = 7u(VDD/ΔV - 1). The unit u is half the charge that a bench copy of one unit MIM takes from VDD. The cell drains NBL during the 50 ps plate edge, so Cp reads slightly high.
 - wmargin raises VREF, which lifts the whole assisted low level (clamp and pull-down alike), and bisects for the highest VREF that still writes the far cell within the macro's own word-line pulse. The range is -0.16 to +0.64 V in 8 steps, so the resolution is 3.1 mV. A write counts when Q is above QB by more than VDD/2 at 8 ns, about 2 ns after precharge returns at slow. The deck fails if the bisection never moves one of its bounds. The code comes from the production trim file.
 
-CPU time of one run on this machine: nbl about 110 s at typical (eight transients of 9 ns), wmargin about 120 s at slow (eight transients of 8 ns).
+One run at typical takes about 110 s for nbl (eight transients of 9 ns) and 120 s for wmargin (eight transients of 8 ns), about 11 s of analysis a transient.
 
 ## Undershoot
 
-All figures are from the schematic, nominal devices, with `signoff sim` of the nbl bench.
+All figures are from the schematic with 1.3 um units and the clamp gate emptied to VSS, nominal devices, `signoff sim` of the nbl bench.
 
-| Corner | top_far_mv | top_near_mv | min_step_mv | unselected_flips | end_mv | cp_ff |
-|---|---|---|---|---|---|---|
-| typical | 115.9 | 116.9 | 0.5 | 0 | 33.3 | 33.2 |
-| slow | 94.7 | 95.2 | -1.6 | 0 | 30.9 | 32.6 |
-| fast | 134.0 | 134.9 | -2.7 | 0 | 29.7 | 32.6 |
-| sf_cold | 95.2 | 95.8 | -2.5 | 0 | 31.3 | 32.5 |
-| fs_hot | 111.9 | 112.5 | -2.6 | 0 | 26.4 | 34.5 |
-| fast, -40 C | 139.0 | 140.5 | -2.3 | 0 | 40.4 | 32.8 |
-| fast, 125 C | 134.0 | 134.9 | -2.7 | 0 | 29.7 | 32.6 |
+| Corner | top_far_mv | top_near_mv | min_step_mv | unselected_flips | end_mv | cp_ff | mid_min_mv |
+|---|---|---|---|---|---|---|---|
+| typical | 168.2 | 169.5 | 14.5 | 0 | 34.7 | 37.3 | 526.9 |
+| slow | 135.4 | 136.2 | 7.4 | 0 | 32.0 | 39.0 | 488.2 |
+| fast | 185.8 | 187.2 | 13.6 | 0 | 31.3 | 39.5 | 580.1 |
+| sf_cold | 135.6 | 136.6 | 8.6 | 0 | 32.6 | 40.4 | 483.4 |
+| fs_hot | 158.2 | 159.1 | 13.3 | 0 | 27.6 | 39.2 | 469.1 |
+| fast, -40 C | 198.5 | 200.5 | 16.2 | 0 | 42.8 | 37.4 | 568.4 |
+| fast, 125 C | 185.8 | 187.2 | 13.6 | 0 | 31.3 | 39.5 | 580.1 |
 
 Far-end undershoot by code (far_mv_0 to far_mv_7, mV):
 
 | Corner | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| typical | 15.5 | 17.8 | 18.4 | 37.0 | 56.5 | 76.4 | 96.2 | 115.9 |
-| slow | 17.5 | 15.8 | 16.2 | 30.1 | 46.8 | 62.7 | 78.7 | 94.7 |
-| fast | 19.6 | 17.0 | 19.0 | 42.7 | 65.6 | 88.8 | 111.8 | 134.0 |
-| sf_cold | 19.0 | 16.5 | 16.6 | 29.5 | 45.4 | 62.2 | 78.8 | 95.2 |
-| fs_hot | 14.6 | 12.0 | 17.5 | 36.0 | 55.3 | 74.2 | 93.1 | 111.9 |
+| typical | 15.5 | 30.0 | 53.0 | 76.0 | 99.3 | 122.2 | 145.2 | 168.2 |
+| slow | 18.1 | 25.5 | 44.2 | 62.8 | 80.2 | 98.7 | 117.0 | 135.4 |
+| fast | 19.5 | 33.1 | 59.9 | 86.4 | 112.7 | 138.2 | 162.9 | 185.8 |
+| sf_cold | 16.5 | 25.1 | 43.5 | 61.9 | 80.7 | 99.1 | 117.5 | 135.6 |
+| fs_hot | 14.7 | 28.0 | 50.0 | 71.9 | 94.2 | 115.8 | 137.3 | 158.2 |
 
-Against the locked rows, write_disturb and undershoot_top_fast hold at every point run. undershoot_top holds at fast alone, and undershoot_monotonic fails at every corner but typical, where it holds by only 0.5 mV.
+Every undershoot row holds at every point run: undershoot_top (at least 120 mV) by 15 mV at slow and sf_cold, undershoot_top_fast (at most 300 mV) by 99 mV, undershoot_monotonic by 6 mV at slow, and write_disturb with no flip. The smallest step is always the first one (code 0 to 1). The code-0 figure of 15 to 20 mV is the start of the word-line and select falling edges, which reach the bit line just before the end of the window. NBL rises by 1 to 11 mV as the clamp opens, before the plates fall.
 
-Cp is 32.5 to 34.5 fF, as the bank was sized for (33 fF). The loss lies elsewhere:
+The far cell sees 51 to 92 mV less than NBL at the top code (slow, NBL -186 mV against -135 mV at FB4; fast, -278 against -186 mV), because the written cell drains the pulse through the mux while it is still rising.
 
-- When the clamp opens, its gate is discharged into NBL, because the gate pull-down returns to NBL. NBL is floating by then, so it rises by 46 to 60 mV before the plates fall (52.6 mV at slow). One unit moves NBL by about 26 mV at slow, so codes 1 and 2 give no undershoot at the far cell, and from code 3 on, the first 50 mV of the bank's step is spent.
-- The far cell sees 40 mV less than NBL at the top code (slow, NBL -135 mV, FB4 -95 mV), because the written cell drains the pulse through the mux while it is still rising.
-- The code-0 figure of 15 to 20 mV is the start of the word-line and select falling edges, which reach the bit line just before the end of the window, and codes 1 and 2 sit on that floor.
+### Clamp gate
+
+In the first cut, the clamp-gate pull-down returned to NBL, so the gate's charge went into NBL once it floated. The same bench showed NBL rising by 46 to 60 mV before the plates fall, more than the 26 mV of one unit at slow. Codes 1 and 2 then gave no undershoot at the far cell, and min_step_mv was -1.6 to -2.7 mV at every corner but typical. With Cp at 32.5 to 34.5 fF, top_far_mv was 94.7 mV at slow and 95.2 mV at sf_cold. A copy with that pull-down returned to VSS (the units still 1.15 um) gave 121.5 mV at slow and a smallest step of 4.4 mV (sf_cold). The gate is now emptied to VSS while NBL is still clamped and handed to NBL two gates later, and the units are 1.3 um.
 
 ## Write margin
 
-The margin at slow with the production code (5), from the wmargin bench with 30 fixed-seed samples, schematic:
+The 30-sample run was made on the first-cut schematic (clamp gate returning to NBL, 1.15 um units) with code 5, at slow:
 
 | Figure | Value (mV) |
 |---|---|
 | Nominal | 277.5 |
-| Mean | MEAN |
-| Sigma | SIGMA |
-| Mean less 3 sigma | M3S |
+| Mean | 278.8 |
+| Sigma | 18.4 |
+| Mean less 3 sigma | 223.6 |
 
-The locked minimum is 50 mV.
+The samples range from 233.8 to 315.0 mV against the 50 mV minimum of write_margin. On the present schematic, only nominal runs were made. Code 2 gives 240.0 mV at slow and 393 mV at typical. The mismatch run has not been repeated there.
 
-At slow with nominal devices the far cell has flipped about 0.5 ns before BOOST rises, so at VREF = 0 the assist plays no part in the write. It matters only once VREF is high enough to slow the write past the start of the boost.
+At slow with nominal devices and VREF at VSS, the far cell has flipped about 0.5 ns before BOOST rises, so the assist plays no part in that write. It matters only once VREF is high enough to slow the write past the start of the boost.
 
 ## Trim code
 
-Margin by code at slow (wmargin with the code forced, nominal devices, schematic). The 3-sigma estimate subtracts 3 times the sigma of the production-code samples from each nominal value.
+Margin by code at slow (wmargin with the code forced, nominal devices, present schematic). The 3-sigma column subtracts 3 times the sigma of the 30-sample run above (18.4 mV) from each nominal value.
 
 | Code | Nominal (mV) | Nominal less 3 sigma (mV) |
 |---|---|---|
-| 0 | 255.6 | C0 |
-| 1 | 236.9 | C1 |
-| 2 | 236.9 | C2 |
-| 3 | 240.0 | C3 |
-| 4 | 258.8 | C4 |
-| 5 | 277.5 | C5 |
-| 6 | 293.1 | C6 |
-| 7 | 305.6 | C7 |
+| 0 | 236.9 | 181.7 |
+| 1 | 227.5 | 172.3 |
+| 2 | 240.0 | 184.8 |
+| 3 | 252.5 | 197.3 |
+| 4 | 261.9 | 206.7 |
+| 5 | 274.4 | 219.2 |
+| 6 | 283.8 | 228.6 |
+| 7 | 293.1 | 237.9 |
 
-The cell writes with no assist at every corner (see Bit cell, Trim code), and code 0 passes here with a wide margin. Its estimated mean less 3 sigma is far above 50 mV less the smallest measured step, whichever step is taken (the far-end undershoot steps at slow range from -1.6 to +16.7 mV). Codes 0 and 1 both hold 50 mV, as does every other pair of adjacent codes.
+The cell writes with no assist at every corner (see Bit cell, Trim code), so code 0 passes, and it does so with a wide margin. Its estimate of 181.7 mV is far above 50 mV less the smallest measured step (7.4 mV of far-end undershoot at slow). Every pair of adjacent codes holds 50 mV, codes 0 and 1 included.
 
-The first passing code is therefore 0, so the production code is 1 with one guard step, or 2 with two. Note that with the circuit as it stands, codes 1 to 3 give 15 to 19 mV less margin than code 0, because the clamp opens and its gate charge lifts NBL while the bank adds little. The guard step gives no real guard until the clamp gate is fixed, and the sweep must then be run again.
+The first passing code is 0, so one guard step gives code 1 and two give code 2. Code 1 has the lowest margin of all codes, 9 mV below code 0. The likely cause is that once the clamp opens, the write current that it sank at code 0 charges the floating NBL, and one unit does not make up for that. With two guard steps, code 2 is the first code at or above code 0's margin, so the production code is 2.
