@@ -3,7 +3,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 
-.PHONY: pattern test unit signoff generated crossings writetrip clean
+.PHONY: pattern test unit signoff generated crossings writetrip benchmark clean
 
 # MAIN JOB
 pattern: generated
@@ -30,6 +30,17 @@ signoff:
 # LONGER SWEEPS
 crossings: generated
 	$(SIGNOFF) sim signoff/sram64x4.toml pattern --corner slow,fast,sf_cold,fs_hot --samples 0 -j 4
+
+# CPU time of each bench at typical, one thread, one mismatch sample where a row has samples
+BENCHES := pattern nbl wmargin rsnm access power leakage decode saoffset
+benchmark: generated
+	mkdir -p build/benchmark
+	for bench in $(BENCHES); do \
+	  /usr/bin/time -f "$$bench %U s user %S s system" -a -o build/benchmark/cpu.txt \
+	    $(SIGNOFF) sim signoff/sram64x4.toml $$bench --corner typical --samples 1 --out build/benchmark/$$bench \
+	    > build/benchmark/$$bench.log 2>&1 || exit 1; \
+	done
+	cat build/benchmark/cpu.txt
 
 clean:
 	rm -rf build

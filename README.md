@@ -30,11 +30,55 @@ checkerboard at the typical corner. Nothing is drawn yet.
 
 ## Results
 
-Figures from the schematic of every block with estimated wire loads. Each names its bench and
-corner. The full table of the last sign-off run is in build/signoff/sram64x4/spec/table.md after
-`make test`.
+All figures come from the schematic (no layout is drawn yet) in the sign-off run that `make test`
+makes (`signoff run signoff/sram64x4.toml`), with the production trim code 2. Mismatch rows use 30
+fixed-seed samples.
 
-RESULTS_TABLE
+| Row | Limit | Figure | Bench | Corners | Status |
+|---|---|---|---|---|---|
+| function_typical | 128 bits | 128 | pattern | typical | met |
+| function_corners | 128 bits | 128 at every corner | pattern | typical, slow, fast, sf_cold, fs_hot | met |
+| write_margin | at least 50 mV, mean less 3 sigma | 204.2 mV (mean 240.5, sigma 12.1) | wmargin | slow | met |
+| undershoot_top | at least 120 mV at the far cell | 135.4 (slow) to 185.8 mV (fast) | nbl | all five | met |
+| undershoot_top_fast | at most 300 mV at the mux end | 200.5 mV (-40 C), 187.2 mV (125 C) | nbl | fast | met |
+| undershoot_monotonic | at least 1 mV a code | 7.4 mV (slow) | nbl | all five | met |
+| write_disturb | 0 cells | 0 | nbl | all five | met |
+| read_snm | at least 70 mV, mean less 3 sigma | 91.2 (fs_hot), 98.1 (fast), 164.2 (typical), 190.0 (sf_cold), 190.6 mV (slow) | rsnm | all five | met |
+| read_access | at most 4 ns | 1.51 ns (-40 C), 1.97 ns (125 C) | access | slow | met |
+| power | at most 200 uW | 74.7 uW | power | typical | met |
+| leakage (stretch) | at most 2 uA | 1.51 uA | leakage | fast | met |
+| model_access | at most 15% | not built | model | all five | open |
+| trim_code | 0 codes | not built | trim | slow | open |
+| controller rows (six) | | not built | ctrl, flow | | open |
+
+Our own rows:
+
+| Row | Limit | Figure | Bench | Corners |
+|---|---|---|---|---|
+| pattern_disturb | 0 cells | 0 | pattern | all five |
+| pattern_q_hold | 0 changes | 0 | pattern | all five |
+| pattern_write_read | 1 word | 1 | pattern | all five |
+| boost_midpoint | at least 0 mV | 469.1 mV (fs_hot) | nbl | all five |
+| sa_offset_sigma | at most 33 mV | 24.6 (slow) to 31.0 mV (fast) | saoffset | all five |
+| sa_delay | at most 600 ps | 248.7 (fast) to 526.7 ps (slow) | saoffset | all five |
+| sa_hold | 1 | 1 | saoffset | all five |
+| read_split | at least 200 mV | 824.3 mV (slow) to 1285.7 mV (fast) | access | all five |
+| read_split_slow_hot | at least 200 mV | 1040.4 mV | access | slow, 125 C |
+| decode_onehot | 0 lines | 0 | decode | typical, slow |
+| decode_addresses | 64 | 64 | decode | typical, slow |
+
+The cell writes with no assist at every corner (+0.31 V static trip at slow, doc/bitcell.md), so
+the first code that writes at slow is 0 and the production code is 2, the first pass plus a guard
+of two codes. The bank's undershoot at code 2 is 44 mV at the far cell at slow.
+
+### CPU time at typical
+
+One thread a run, measured during the sign-off runs of this revision (the pattern figure is the
+CPU time of its ngspice process in the full run, the others from one run of each bench with
+`signoff sim`). The pattern bench takes more than the 15 minutes a corner that was planned, and
+doc/run_time.md says what dominates.
+
+CPU_TABLE_PENDING
 
 ## Pins
 

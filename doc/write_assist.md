@@ -50,22 +50,22 @@ In the first cut, the clamp-gate pull-down returned to NBL, so the gate's charge
 
 ## Write margin
 
-The 30-sample run was made on the first-cut schematic (clamp gate returning to NBL, 1.15 um units) with code 5, at slow:
+The margin at slow with the production code (2), from the wmargin bench with 30 fixed-seed samples on the present schematic, in the full sign-off run:
 
 | Figure | Value (mV) |
 |---|---|
-| Nominal | 277.5 |
-| Mean | 278.8 |
-| Sigma | 18.4 |
-| Mean less 3 sigma | 223.6 |
+| Nominal | 240.0 |
+| Mean | 240.5 |
+| Sigma | 12.1 |
+| Mean less 3 sigma | 204.2 |
 
-The samples range from 233.8 to 315.0 mV against the 50 mV minimum of write_margin. On the present schematic, only nominal runs were made. Code 2 gives 240.0 mV at slow and 393 mV at typical. The mismatch run has not been repeated there.
+The locked minimum is 50 mV. An earlier 30-sample run on the first-cut schematic (clamp gate returning to NBL, 1.15 um units, code 5) gave a mean of 278.8 mV and a sigma of 18.4 mV.
 
 At slow with nominal devices and VREF at VSS, the far cell has flipped about 0.5 ns before BOOST rises, so the assist plays no part in that write. It matters only once VREF is high enough to slow the write past the start of the boost.
 
 ## Trim code
 
-Margin by code at slow (wmargin with the code forced, nominal devices, present schematic). The 3-sigma column subtracts 3 times the sigma of the 30-sample run above (18.4 mV) from each nominal value.
+Margin by code at slow (wmargin with the code forced, nominal devices, present schematic). The 3-sigma column subtracts 3 times the sigma of the first-cut 30-sample run (18.4 mV, the larger of the two) from each nominal value.
 
 | Code | Nominal (mV) | Nominal less 3 sigma (mV) |
 |---|---|---|
