@@ -31,14 +31,17 @@ signoff:
 crossings: generated
 	$(SIGNOFF) sim signoff/sram64x4.toml pattern --corner slow,fast,sf_cold,fs_hot --samples 0 -j 4
 
-# CPU time of each bench at typical, one thread, one mismatch sample where a row has samples
-BENCHES := pattern nbl wmargin rsnm access power leakage decode saoffset
+# CPU time of each bench at typical, one thread; rsnm and wmargin have only mismatch rows, so they
+# run two samples and their time is for both
+BENCHES := pattern nbl access power leakage decode saoffset
+SAMPLED := rsnm wmargin
 benchmark: generated
 	mkdir -p build/benchmark
-	for bench in $(BENCHES); do \
-	  /usr/bin/time -f "$$bench %U s user %S s system" -a -o build/benchmark/cpu.txt \
-	    $(SIGNOFF) sim signoff/sram64x4.toml $$bench --corner typical --samples 1 --out build/benchmark/$$bench \
-	    > build/benchmark/$$bench.log 2>&1 || exit 1; \
+	for bench in $(BENCHES) $(SAMPLED); do \
+	  samples=0; case " $(SAMPLED) " in *" $$bench "*) samples=2;; esac; \
+	  /usr/bin/time -f "$$bench %U s user %S s system, $$samples samples" -a -o build/benchmark/cpu.txt \
+	    $(SIGNOFF) sim signoff/sram64x4.toml $$bench --corner typical --samples $$samples -j 1 \
+	    --out build/benchmark/$$bench > build/benchmark/$$bench.log 2>&1 || exit 1; \
 	done
 	cat build/benchmark/cpu.txt
 

@@ -7,26 +7,32 @@ a capacitively coupled negative bit-line pulse (NBL) with a 3-bit trim code give
 margin back at low supply and cold.
 
 Every block is hand-written SPICE in spice/. The macro is a first cut that writes and reads its
-checkerboard at the typical corner. Nothing is drawn yet.
+checkerboard at all five corners on the schematic. Nothing is drawn yet, and the real-number
+model and the trim controller are not built.
 
 ## Block diagram
 
 ```
-             A[5:2]            A[1:0]          D[3:0]   TRIM[2:0]
-               |                 |                |          |
- CLK  ---> inlatch x12 (transparent only while LOPEN is high)
- CEN       |        |            |                |          |
- WEN       v        v            v                v          v
-        +------+ +--------+ +--------+   +--------------------------------+
-        | ctrl | | rowdec | | coldec |   | 4 slices, one per data bit:    |
-        |      | | NAND   | | 2-to-4 |   |  wcol = col + wdrv + boost     |
-        | FF + | | predec |-+--------+-->|  3 x col (16 cells, precharge, |
-        |sdelay| | WL drv |--- WL[15:0]->|           mux leg)             |
-        +------+ +--------+              |  dlpre, sa (StrongARM + latch) |
-   PREB WLEN CSEN WE BOOST SAE LOPEN     +--------------------------------+
-                                                      |
-                                                    Q[3:0]
+  CLK CEN WEN A[5:0] D[3:0]                                   TRIM[2:0]
+   |   |   |    |      |                                          |
+   |   +---+----+------+--> inlatch x12 (open only while LOPEN is high)
+   |       |    |      |                                          |
+   v       v    v      v                                          v
+ +------------+  +--------+  +--------+   +-----------------------------------+
+ | ctrl       |  | rowdec |  | coldec |   | array: 4 slices, one per data bit |
+ | start FF,  |  | NAND   |  | 2 to 4 |   |   wcol = col + wdrv + boost       |
+ | 2 x sdelay |  | predec |  |        |   |   3 x col (16 cells, precharge,   |
+ +------------+  +--------+  +--------+   |            mux leg)               |
+   PREB WLEN CSEN  WL[15:0]   SEL[3:0]--> |   dlpre, sa (StrongARM + latch)   |
+   WE BOOST SAE LOPEN ------------------> +-----------------------------------+
+                                                           |
+                                                         Q[3:0]
 ```
+
+The assemblies above the leaf blocks (col, wcol, slice, array, sram64x4) are plain netlists that
+carry the estimated wire loads as named capacitors, with the basis of each estimate in the file.
+The slice level, one data bit, is added to the plan's assemblies so the write-assist and access
+benches can drive one bit with the real control and decoders.
 
 ## Results
 
@@ -73,12 +79,37 @@ of two codes. The bank's undershoot at code 2 is 44 mV at the far cell at slow.
 
 ### CPU time at typical
 
-One thread a run, measured during the sign-off runs of this revision (the pattern figure is the
-CPU time of its ngspice process in the full run, the others from one run of each bench with
-`signoff sim`). The pattern bench takes more than the 15 minutes a corner that was planned, and
-doc/run_time.md says what dominates.
+One thread a run, user CPU time at typical on the 8-core development machine. The pattern figure
+is the CPU time of its ngspice process in the full sign-off run of this revision. The others come
+from `make benchmark`, which runs each bench once at typical with `signoff sim` (where a row also
+sweeps temperature, that sweep runs too, and the benches with only mismatch rows run two samples).
+The pattern bench takes more than the 15 minutes a corner that was planned, and doc/run_time.md
+says what dominates.
 
-CPU_TABLE_PENDING
+| Bench | Runs at typical | CPU time | Per run |
+|---|---|---|---|
+| pattern | 1 | 22.8 min | 22.8 min |
+| nbl | 3 (27, -40 and 125 C) | 307 s | about 100 s |
+| wmargin | 2 samples | 204 s | about 100 s |
+| access | 3 (27, -40 and 125 C) | 130 s | about 43 s |
+| power | 1 | 143 s | 143 s |
+| decode | 1 | 303 s | 303 s |
+| saoffset | 1 | 17 s | 17 s |
+| leakage | 1 | 9 s | 9 s |
+| rsnm | 2 samples | 2 s | about 1 s |
+
+`.ci/run` on a clean clone took 33 minutes of wall time on 8 cores, and `signoff run` alone used
+255 minutes of CPU.
+
+## Timing
+
+Each access is self-timed from the rising edge of CLK. The latches close about 0.4 ns (typical)
+to 0.6 ns (slow) after the edge, the word line rises about 0.65 ns after it, and the access and its
+precharge are over 4.7 ns (typical) to 5.8 ns (slow) after it (control runs of ctrl alone). The
+benches clock at 10 ns and move the inputs 1.0 ns after each rising edge. The first rising edge must
+come at least 5 ns after power-up, because the delay chains start with one internal pulse during
+which an edge is ignored. Setup, hold, minimum phases and the shortest cycle are not yet
+characterized.
 
 ## Pins
 
@@ -117,3 +148,5 @@ signoff/pending, which is the one list of what is not met or not built yet.
 - doc/write_assist.md: the boost bank, the undershoot and the production trim code.
 - doc/read_path.md: access time, split at SAE, power and the decode check.
 - doc/design_review.rst: the review findings and what covers each.
+- doc/design_failures.md: what failed on the way, with cause and fix.
+- doc/run_time.md: the CPU time of the pattern bench and what dominates it.

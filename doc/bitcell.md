@@ -92,7 +92,7 @@ Lowest code that writes at each point (from the lower of the static and dynamic 
 | X50 | 0 | 4 at sf, 1.32 V, 125 C (1 at fast and at sf, 1.08 V, 125 C) | no | no |
 | X18, X13, X13-PD25, X13-PD20, X13-PU20, X13-PU30 | 0 | 0 | yes | yes |
 
-Every candidate but X50 writes with no assist at every point, with trips of at least +0.142 V against the 65 mV far-cell loss, so the first code at slow is 0 and the production code is 1 with one guard step or 2 with two. Both write everywhere. For the chosen cell at slow the mean less 3 sigma trip of +0.249 V leaves far more than the 50 mV write margin at code 0, so the trim bench's check (mean less 3 sigma holds 50 mV less the smallest step) also stops at code 0. X50 would need code 4 at sf, 1.32 V, 125 C, which neither guard choice reaches.
+Every candidate but X50 writes with no assist at every point, with trips of at least +0.142 V against the 65 mV far-cell loss, so the first code at slow is 0 and the production code is 1 with one guard step or 2 with two. Both write everywhere. The production code is 2, with the guard of two codes (doc/write_assist.md). For the chosen cell at slow the mean less 3 sigma trip of +0.249 V leaves far more than the 50 mV write margin at code 0, so the trim bench's check (mean less 3 sigma holds 50 mV less the smallest step) also stops at code 0. X50 would need code 4 at sf, 1.32 V, 125 C, which neither guard choice reaches.
 
 ## Read stability and leakage
 
@@ -136,6 +136,6 @@ Other quick looks on the chosen cell, scratch decks, nominal devices, schematic:
 
 ## Not run
 
-- The project's rsnm, wmargin, nbl, access and leakage benches were not run on this cell. The sweep holds BL at a level and not at the NBL pulse, so the far-cell loss is the 65 mV allowance above.
+- The sweep holds BL at a level and not at the NBL pulse, so the far-cell loss is the 65 mV allowance above. The project's benches were run on this cell afterwards in the full sign-off run (README, Results): the butterfly rsnm bench gives 91 mV mean less 3 sigma at fs_hot and 98 mV at fast, a little below the quick look, and the leakage bench gives 1.51 uA for the array at fast.
 - Access lengths above 0.5 um, and mismatch for most candidates at corners other than fs_hot, were not run.
 - There is no layout yet. Every figure is from the schematic.
