@@ -1,7 +1,7 @@
 .subckt coldec CA1 CA0 CSEN SEL0 SEL1 SEL2 SEL3 SELB0 SELB1 SELB2 SELB3 VDD VSS
 * ADDRESS COMPLEMENTS
-XI1 CA1 CA1B VDD VSS inv wn=0.3u wp=0.6u
-XI0 CA0 CA0B VDD VSS inv wn=0.3u wp=0.6u
+XI1 CA1 CA1B VDD VSS inv wn=0.3u wp=0.6u   $ two select gates each
+XI0 CA0 CA0B VDD VSS inv wn=0.3u wp=0.6u   $ two select gates each
 
 * SELECT GATES
 * SELB drives four mux PMOS (0.6u each) and 60 um of wire, about 14 fF

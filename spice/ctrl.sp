@@ -1,20 +1,20 @@
 .subckt ctrl CLK CEN WEN PREB WLEN CSEN WE BOOST SAE LOPEN VDD VSS
 * CLOCK BUFFER
-XC1 CLK CKB VDD VSS inv wn=0.3u wp=0.6u
-XC2 CKB CK VDD VSS inv wn=0.3u wp=0.6u
+XC1 CLK CKB VDD VSS inv wn=0.3u wp=0.6u   $ keeps the pin load near 2 fF
+XC2 CKB CK VDD VSS inv wn=0.3u wp=0.6u   $ four transmission gates only
 
 * START FLIP-FLOP
 * D is tied high, so CLK rising sets ACT and DONE clears it. The master is cleared as well,
 * because a master still holding 1 would restart the access when DONE fell with CLK high.
 MNM VDD CKB M1 VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ master input, open while CLK is low
 MPM VDD CK M1 VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u   $ same as MNM
-XM2 M1 DONEB M2 VDD VSS nand2 wn=0.3u wp=0.3u
+XM2 M1 DONEB M2 VDD VSS nand2 wn=0.3u wp=0.3u   $ drives the slave gate and the keeper only
 XM3 M2 M3 VDD VSS inv wn=0.15u wp=0.15u l=0.25u   $ weak master keeper
 MNMF M3 CK M1 VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ keeper gate, minimum
 MPMF M3 CKB M1 VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ keeper gate, minimum
 MNS M2 CK S1 VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u    $ slave input, open while CLK is high
 MPS M2 CKB S1 VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u   $ same as MNS
-XS2 S1 DONE ACT VDD VSS nor2 wn=0.3u wp=0.9u
+XS2 S1 DONE ACT VDD VSS nor2 wn=0.3u wp=0.9u   $ ACT fans out to five gates and the first sdelay
 XS3 ACT S3 VDD VSS inv wn=0.15u wp=0.15u l=0.25u   $ weak slave keeper
 MNSF S3 CKB S1 VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ keeper gate, minimum
 MPSF S3 CK S1 VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u   $ keeper gate, minimum

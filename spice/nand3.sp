@@ -1,3 +1,4 @@
+* default: three stacked NMOS at twice the inverter width, parallel PMOS as in the inverter
 .subckt nand3 A B C Y VDD VSS wn=0.6u wp=0.6u
 MPA Y A VDD VDD sg13_lv_pmos w={wp} l=0.13u ad={wp*0.34u} as={wp*0.34u} pd={2*wp+0.68u} ps={2*wp+0.68u}
 MPB Y B VDD VDD sg13_lv_pmos w={wp} l=0.13u ad={wp*0.34u} as={wp*0.34u} pd={2*wp+0.68u} ps={2*wp+0.68u}

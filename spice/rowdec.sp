@@ -1,9 +1,9 @@
 .subckt rowdec RA3 RA2 RA1 RA0 WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD VSS
 * ADDRESS COMPLEMENTS
-XI3 RA3 RA3B VDD VSS inv wn=0.3u wp=0.6u
-XI2 RA2 RA2B VDD VSS inv wn=0.3u wp=0.6u
-XI1 RA1 RA1B VDD VSS inv wn=0.3u wp=0.6u
-XI0 RA0 RA0B VDD VSS inv wn=0.3u wp=0.6u
+XI3 RA3 RA3B VDD VSS inv wn=0.3u wp=0.6u   $ two predecoder gates each
+XI2 RA2 RA2B VDD VSS inv wn=0.3u wp=0.6u   $ two predecoder gates each
+XI1 RA1 RA1B VDD VSS inv wn=0.3u wp=0.6u   $ two predecoder gates each
+XI0 RA0 RA0B VDD VSS inv wn=0.3u wp=0.6u   $ two predecoder gates each
 
 * HIGH PREDECODE
 XH0 RA3B RA2B PHB0 VDD VSS nand2
@@ -11,10 +11,10 @@ XH1 RA3B RA2 PHB1 VDD VSS nand2
 XH2 RA3 RA2B PHB2 VDD VSS nand2
 XH3 RA3 RA2 PHB3 VDD VSS nand2
 * each PH line feeds four row gates
-XHD0 PHB0 PH0 VDD VSS inv wn=0.45u wp=0.9u
-XHD1 PHB1 PH1 VDD VSS inv wn=0.45u wp=0.9u
-XHD2 PHB2 PH2 VDD VSS inv wn=0.45u wp=0.9u
-XHD3 PHB3 PH3 VDD VSS inv wn=0.45u wp=0.9u
+XHD0 PHB0 PH0 VDD VSS inv wn=0.45u wp=0.9u   $ four row gates and 20 um of wire
+XHD1 PHB1 PH1 VDD VSS inv wn=0.45u wp=0.9u   $ four row gates and 20 um of wire
+XHD2 PHB2 PH2 VDD VSS inv wn=0.45u wp=0.9u   $ four row gates and 20 um of wire
+XHD3 PHB3 PH3 VDD VSS inv wn=0.45u wp=0.9u   $ four row gates and 20 um of wire
 
 * LOW PREDECODE
 * WLEN enters here so no word line can glitch while the address latches are open
@@ -22,10 +22,10 @@ XL0 RA1B RA0B WLEN PLB0 VDD VSS nand3
 XL1 RA1B RA0 WLEN PLB1 VDD VSS nand3
 XL2 RA1 RA0B WLEN PLB2 VDD VSS nand3
 XL3 RA1 RA0 WLEN PLB3 VDD VSS nand3
-XLD0 PLB0 PL0 VDD VSS inv wn=0.45u wp=0.9u
-XLD1 PLB1 PL1 VDD VSS inv wn=0.45u wp=0.9u
-XLD2 PLB2 PL2 VDD VSS inv wn=0.45u wp=0.9u
-XLD3 PLB3 PL3 VDD VSS inv wn=0.45u wp=0.9u
+XLD0 PLB0 PL0 VDD VSS inv wn=0.45u wp=0.9u   $ four row gates and 20 um of wire
+XLD1 PLB1 PL1 VDD VSS inv wn=0.45u wp=0.9u   $ four row gates and 20 um of wire
+XLD2 PLB2 PL2 VDD VSS inv wn=0.45u wp=0.9u   $ four row gates and 20 um of wire
+XLD3 PLB3 PL3 VDD VSS inv wn=0.45u wp=0.9u   $ four row gates and 20 um of wire
 
 * ROW GATES
 XR0 PH0 PL0 WLB0 VDD VSS nand2
@@ -46,7 +46,7 @@ XR14 PH3 PL2 WLB14 VDD VSS nand2
 XR15 PH3 PL3 WLB15 VDD VSS nand2
 
 * WORD-LINE DRIVERS
-* 32 access gates and 50 um of wire, about 16 fF, rise under 100 ps at slow
+* 32 access gates and 50 um of wire, about 16 fF: 0.5u/1.0u drivers rise in under 100 ps at slow
 XW0 WLB0 WL0 VDD VSS inv wn=0.5u wp=1.0u
 XW1 WLB1 WL1 VDD VSS inv wn=0.5u wp=1.0u
 XW2 WLB2 WL2 VDD VSS inv wn=0.5u wp=1.0u

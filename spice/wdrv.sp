@@ -1,6 +1,6 @@
 .subckt wdrv D WE BOOST ASSIST DL DLB NBL VREF VDD VSS
 * DATA DECODE
-XID D DB VDD VSS inv wn=0.3u wp=0.6u
+XID D DB VDD VSS inv wn=0.3u wp=0.6u   $ one gate
 XN1 WE D W1B VDD VSS nand2 wn=0.6u wp=0.6u   $ low while writing 1
 XN0 WE DB W0B VDD VSS nand2 wn=0.6u wp=0.6u  $ low while writing 0
 
@@ -24,8 +24,8 @@ MPD0 DL G0 NBL VSS sg13_lv_nmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3
 * VREF is the low reference of the write, VSS in the array; the write-margin bench raises it.
 * The clamp opens only while BOOST is high and a code is set, so at code 0 its falling gate never
 * couples NBL below VSS.
-XCN BOOST ASSIST CLOB VDD VSS nand2 wn=0.3u wp=0.3u
-XCI CLOB CLO VDD VSS inv wn=0.3u wp=0.6u
+XCN BOOST ASSIST CLOB VDD VSS nand2 wn=0.3u wp=0.3u   $ light load, speed set by the stages after it
+XCI CLOB CLO VDD VSS inv wn=0.3u wp=0.6u   $ one PMOS gate of 0.6u
 XCD1 CLOB CD1 VDD VSS inv
 XCD2 CD1 CD2 VDD VSS inv
 XCD3 CD2 CLOD VDD VSS inv
