@@ -3,7 +3,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 
-.PHONY: pattern test unit signoff generated crossings writetrip benchmark clean
+.PHONY: pattern test unit signoff generated corners writetrip benchmark clean
 
 # MAIN JOB
 pattern: generated
@@ -28,7 +28,7 @@ signoff:
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 # LONGER SWEEPS
-crossings: generated
+corners: generated
 	$(SIGNOFF) sim signoff/sram64x4.toml pattern --corner slow,fast,sf_cold,fs_hot --samples 0 -j 4
 
 # CPU time of each bench at typical, one thread; rsnm and wmargin have only mismatch rows, so they

@@ -20,8 +20,8 @@ XP1 BD T1 PLATE1 VDD VSS nand2 wn=0.6u wp=0.6u
 XP2 BD T2 PLATE2 VDD VSS nand2 wn=1.2u wp=1.2u
 
 * UNITS
-* Two 1.3 um MIMs in series give about 1.4 fF. The size is set so the far cell sees 120 mV at
-* slow with about 25 mV to spare, for the 33 fF of the column. Each midpoint is
+* Two 1.3 um MIMs in series give about 1.4 fF. The size is set so the far cell sees at least 120 mV
+* at slow (135 mV on the schematic, about 33 to 39 fF of column). Each midpoint is
 * held at VDD by a PMOS outside the boost, so it swings from VDD to about VDD/2 and never
 * forward-biases a junction.
 XU0T NBL M0 cap_cmim w=1.3u l=1.3u

@@ -32,10 +32,10 @@ XCD3 CD2 CLOD VDD VSS inv
 XCS CLOB CLOD CLS VDD VSS nor2
 
 * The gate is first pulled to VSS while NBL is still clamped, so its charge goes to VSS and not
-* into the floating NBL. Two gates later it is handed to NBL, before the plates fall, and then
+* into the floating NBL. Two gates later MCGN hands it to NBL, before the plates fall, and it then
 * follows NBL down so the open clamp stays off.
 MCGP CLG CLO VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u  $ closes the clamp within 50 ps at the end of the window
-MCGS CLG CLS VSS VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u  $ empties the gate within 20 ps, during the two-gate pulse CLS
+MCGS CLG CLS VSS VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u  $ empties the gate within 20 ps, during the pulse CLS (about three gates)
 MCGN CLG CLOD NBL VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ holds the gate at NBL through the boost
 MCL NBL CLG VREF VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u  $ the write current is spent before BOOST, so a small clamp holds NBL; small gate and drain charge on NBL
 .ends wdrv

@@ -132,7 +132,7 @@ make test       # unit tests of our measurements, then signoff run on every conf
 ```
 
 `make test` is what CI runs (.ci/run installs what it needs first). Longer sweeps are make
-targets of their own: `make crossings` runs the pattern bench at the other four corners.
+targets of their own: `make corners` runs the pattern bench at the other four corners.
 
 ## Tools
 
