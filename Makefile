@@ -2,8 +2,9 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: pattern test unit signoff generated corners writetrip benchmark clean
+.PHONY: pattern test unit signoff generated gds png corners crossings writetrip benchmark clean
 
 # MAIN JOB
 pattern: generated
@@ -11,7 +12,7 @@ pattern: generated
 	@sed -n '/^cycle  word/,/^write_read_ok/p' build/signoff/sram64x4.sim.pattern/spec/pattern/typical/post.log
 
 # TESTS
-test: unit generated signoff
+test: unit generated gds signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -20,6 +21,14 @@ generated:
 	mkdir -p build
 	$(PYTHON) benches/gen_pattern.py build/pattern.sp
 	cmp build/pattern.sp benches/pattern.sp
+
+# LAYOUT
+gds:
+	mkdir -p build/gds
+	$(LAYOUT_PYTHON) layout/wcol.py build/gds/wcol.gds
+
+png: gds
+	$(LAYOUT_PYTHON) layout/png.py build/gds/wcol.gds doc/wcol_layout.png
 
 signoff:
 	@status=0; for config in $(RUNS); do \
@@ -30,6 +39,18 @@ signoff:
 # LONGER SWEEPS
 corners: generated
 	$(SIGNOFF) sim signoff/sram64x4.toml pattern --corner slow,fast,sf_cold,fs_hot --samples 0 -j 4
+
+# The crossings of process, supply and temperature that the corners leave out, and the MIM corners
+# swapped against the transistors, each run by the shortest bench of every block
+CROSSINGS := ss_hot_low,125,1.08 ss_hot_high,125,1.32 ff_cold_low,-40,1.08 ff_hot_low,125,1.08 \
+  sf_cold_high,-40,1.32 sf_hot_low,125,1.08 sf_hot_high,125,1.32 fs_cold_low,-40,1.08 \
+  fs_cold_high,-40,1.32 fs_hot_high,125,1.32 ss_mim_wcs,-40,1.08 ff_mim_bcs,125,1.32
+CROSSING_BENCHES ?= rsnm saoffset hold access nbl
+crossings: generated gds
+	mkdir -p build/crossings
+	printf '%s\n' $(CROSSINGS) | tr ',' ' ' | xargs -P 4 -n 3 sh -c \
+	  '$(SIGNOFF) sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $$0 --at temp=$$1 --at vdd=$$2 \
+	   --samples 3 -j 1 --out build/crossings/$$0 > build/crossings/$$0.log 2>&1; echo "$$0: exit $$?"'
 
 # CPU time of each bench at typical, one thread; rsnm and wmargin have only mismatch rows, so they
 # run two samples and their time is for both

@@ -2,15 +2,9 @@
 """Print the .ic block of the power bench: every cell of sram64x4 preset to (row + way + bit) mod 2."""
 import sys
 
-ROWS = 16
-WAYS = 4
-BITS = 4
+from gen_pattern import BITS, ROWS, WAYS, cell_node
+
 PER_LINE = 4
-
-
-def cell_path(bit, way, row):
-    column = "xw.xc" if way == 0 else f"xc{way}"
-    return f"xm.xar.xs{bit}.{column}.x{row}"
 
 
 def stored(bit, way, row):
@@ -21,11 +15,10 @@ def settings():
     for bit in range(BITS):
         for way in range(WAYS):
             for row in range(ROWS):
-                path = cell_path(bit, way, row)
                 high = stored(bit, way, row)
                 q = "{vdd}" if high else "0"
                 qb = "0" if high else "{vdd}"
-                yield f"v({path}.q)={q} v({path}.qb)={qb}"
+                yield f"v({cell_node(row, bit, way)})={q} v({cell_node(row, bit, way, 'qb')})={qb}"
 
 
 def block():

@@ -1,6 +1,6 @@
 .subckt ctrl CLK CEN WEN PREB WLEN CSEN WE BOOST SAE LOPEN VDD VSS
 * CLOCK BUFFER
-XC1 CLK CKB VDD VSS inv wn=0.3u wp=0.6u   $ keeps the pin load near 2 fF
+XC1 CLK CKB VDD VSS inv wn=0.3u wp=0.6u   $ the pin also drives the latch-enable NOR, about 6 fF in all
 XC2 CKB CK VDD VSS inv wn=0.3u wp=0.6u   $ four transmission gates only
 
 * START FLIP-FLOP
@@ -21,14 +21,23 @@ MPSF S3 CK S1 VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0
 
 * ACCESS TIMING
 * ACTD follows ACT by one sdelay and times SAE and BOOST; DONE follows ACTD by another and
-* ends the access. ACTE trails ACTD by four stages and holds WE and PREB past BOOST.
+* ends the access. ACTE trails ACTD by twelve stages and holds PREB off until the write driver's
+* pull-down has let go, which is four stages after WE at slow and takes about 0.2 ns.
 XTA ACT ACTD VDD VSS sdelay
 XTB ACTD DONE VDD VSS sdelay
 XDB DONE DONEB VDD VSS inv
 XE1 ACTD E1 VDD VSS inv
 XE2 E1 E2 VDD VSS inv
 XE3 E2 E3 VDD VSS inv
-XE4 E3 ACTE VDD VSS inv
+XE4 E3 E4 VDD VSS inv
+XE5 E4 E5 VDD VSS inv
+XE6 E5 E6 VDD VSS inv
+XE7 E6 E7 VDD VSS inv
+XE8 E7 E8 VDD VSS inv
+XE9 E8 E9 VDD VSS inv
+XE10 E9 E10 VDD VSS inv
+XE11 E10 E11 VDD VSS inv
+XE12 E11 ACTE VDD VSS inv
 
 * MODE
 XWB WEN WENB VDD VSS inv
@@ -49,11 +58,20 @@ XSA2 SAEB SAE VDD VSS inv wn=0.6u wp=1.2u     $ four sense amplifiers and wire
 XBO1 ACTD WRITE BOOSTB VDD VSS nand2
 XBO2 BOOSTB BOOST VDD VSS inv wn=0.6u wp=1.2u   $ four write drivers and boost banks
 
-* WRITE ENABLE AND PRECHARGE
-* The busy NOR drives LOPEN itself, so the latches close one gate after ACT and the hold time stays short.
-XBZ ACT ACTE LOPEN VDD VSS nor2 wn=0.9u wp=2.4u   $ twelve latches and 60 um of wire, about 30 fF
-XBI LOPEN BUSY VDD VSS inv
-XWE1 BUSY WRITE WEB VDD VSS nand2
+* WRITE ENABLE
+* WE ends with ACTD, so the pull-down is off before precharge starts.
+XWO ACT ACTD WOB VDD VSS nor2
+XWOI WOB WO VDD VSS inv
+XWE1 WO WRITE WEB VDD VSS nand2
 XWE2 WEB WE VDD VSS inv wn=0.6u wp=1.2u   $ four write drivers
-XPR1 LOPEN PREB VDD VSS inv wn=1.2u wp=2.4u   $ 32 bit-line and 8 data-line precharge gates, about 40 fF
+
+* PRECHARGE
+XBZ ACT ACTE IDLE VDD VSS nor2 wn=0.6u wp=1.2u   $ two gates
+XBI IDLE BUSY VDD VSS inv
+XPR1 IDLE PREB VDD VSS inv wn=1.2u wp=2.4u   $ 32 bit-line and 8 data-line precharge gates, about 40 fF
+
+* LATCH ENABLE
+* The latches close straight from the CLK pin, ahead of the start flip-flop, so the hold time is
+* one gate delay. They open once CLK is low and the access is over.
+XLO CLK BUSY LOPEN VDD VSS nor2 wn=0.9u wp=2.4u   $ twelve latches and 60 um of wire, about 30 fF
 .ends ctrl

@@ -20,11 +20,25 @@ MGN0 G0 W0B NBL VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=
 MPD1 DLB G1 NBL VSS sg13_lv_nmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u  $ discharges 30 fF of bit and data line in 0.3 ns through the mux
 MPD0 DL G0 NBL VSS sg13_lv_nmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u   $ same as MPD1
 
+* RECLAMP
+* The clamp closes again about 0.3 ns after the plates fall at slow. A cell that has not flipped yet
+* pushes its current into the floating NBL, and a longer float cost code 1 more margin than its
+* unit gave back (nine stages still did at slow). Seven stages track the bank's six-stage plate
+* chain over the corners.
+XR1 BOOST R1 VDD VSS inv
+XR2 R1 R2 VDD VSS inv
+XR3 R2 R3 VDD VSS inv
+XR4 R3 R4 VDD VSS inv
+XR5 R4 R5 VDD VSS inv
+XR6 R5 R6 VDD VSS inv
+XR7 R6 EARLY VDD VSS inv
+
 * CLAMP
 * VREF is the low reference of the write, VSS in the array; the write-margin bench raises it.
 * The clamp opens only while BOOST is high and a code is set, so at code 0 its falling gate never
 * couples NBL below VSS.
-XCN BOOST ASSIST CLOB VDD VSS nand2 wn=0.3u wp=0.3u   $ light load, speed set by the stages after it
+XCN BOOST ASSIST EARLY CLOB VDD VSS nand3 wn=0.45u wp=0.3u   $ light load, speed set by the stages after it
+
 XCI CLOB CLO VDD VSS inv wn=0.3u wp=0.6u   $ one PMOS gate of 0.6u
 XCD1 CLOB CD1 VDD VSS inv
 XCD2 CD1 CD2 VDD VSS inv

@@ -10,7 +10,7 @@ SCRIPT = ROOT / "benches" / "power_ic.py"
 DECK = ROOT / "benches" / "power.sp"
 
 
-SETTING = re.compile(r"v\(([\w.]+)\.(q|qb)\)=(\{vdd\}|0)")
+SETTING = re.compile(r"v\(([\w.]+)[._](qb|q)\)=(\{vdd\}|0)")
 
 
 def parsed(text):
@@ -29,16 +29,17 @@ def test_every_cell_once():
 
 # KNOWN ANSWERS
 # Word 46 is row 11, way 2, and word 17 is row 4, way 1. Both hold 0101 (D3 to D0), the inverse
-# of the 1010 that the bench writes. Way 0 sits in the write column.
+# of the 1010 that the bench writes. Way 0 sits in the write column, whose cells carry the
+# flattened names of its extracted netlist.
 
 def test_known_cells():
     cells = parsed(power_ic.block())
-    assert cells["xm.xar.xs0.xw.xc.x0"]["q"] == "0"
-    assert cells["xm.xar.xs1.xw.xc.x0"]["q"] == "{vdd}"
-    assert cells["xm.xar.xs0.xc2.x11"]["q"] == "{vdd}"
-    assert cells["xm.xar.xs3.xc2.x11"]["q"] == "0"
-    assert cells["xm.xar.xs0.xc1.x4"]["q"] == "{vdd}"
-    assert cells["xm.xar.xs1.xc1.x4"]["q"] == "0"
+    assert cells["xm.xar.xs0.xw.xc_x0"]["q"] == "0"
+    assert cells["xm.xar.xs1.xw.xc_x0"]["q"] == "{vdd}"
+    assert cells["xm.xar.xs0.xc2.xc.x11"]["q"] == "{vdd}"
+    assert cells["xm.xar.xs3.xc2.xc.x11"]["q"] == "0"
+    assert cells["xm.xar.xs0.xc1.xc.x4"]["q"] == "{vdd}"
+    assert cells["xm.xar.xs1.xc1.xc.x4"]["q"] == "0"
 
 
 def test_deck_holds_current_block():

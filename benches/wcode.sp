@@ -1,0 +1,126 @@
+Write margin of the far cell at every trim code, and the failing case of code 1 at 0.232 V
+.include $ROOT/spice/colcore.sp
+.include $ROOT/spice/wcol.sp
+.option method=gear reltol=1e-4 klu
+.param vref=0 trim2=0 trim1=0 trim0=0
+
+* SUPPLY, TRIM AND WRITE REFERENCE
+VDD vdd 0 {vdd}
+VT2 t2s 0 {trim2*vdd}
+RT2 t2s t2 200
+VT1 t1s 0 {trim1*vdd}
+RT1 t1s t1 200
+VT0 t0s 0 {trim0*vdd}
+RT0 t0s t0 200
+VREF vref 0 {vref}
+
+* CLOCK AND INPUTS
+* One rising edge at 0.5 ns starts a write of 1 to row 15, way 0. CLK then stays high, since
+* the access is self-timed.
+VCLK clks 0 pwl(0 0 0.5n 0 0.6n {vdd})
+RCLK clks clk 200
+VCEN cens 0 {vdd}
+RCEN cens cen 200
+VWEN wens 0 {vdd}
+RWEN wens wen 200
+VRA ras 0 {vdd}
+RRA3 ras ra3 200
+RRA2 ras ra2 200
+RRA1 ras ra1 200
+RRA0 ras ra0 200
+VCA cas 0 0
+RCA1 cas ca1 200
+RCA0 cas ca0 200
+VD ds 0 {vdd}
+RD ds d 200
+
+* WRITE COLUMN
+* The far cell holds 0 and is written to 1.
+.param far_q=0 rest_q=0
+.include $ROOT/benches/wcolumn.inc
+
+.control
+set num_threads=1
+save v(vdd) v(xw.xc_x15_q) v(xw.xc_x15_qb)
+set tend = 8n
+set steps = 8
+set minstep = 1e6
+
+* MARGIN BY CODE
+* The same bisection as the wmargin bench, on nominal devices, once for each code.
+foreach code 0 1 2 3 4 5 6 7
+  let bit2 = floor($code/4)
+  let bit1 = floor($code/2) - 2*floor($code/4)
+  let bit0 = $code - 2*floor($code/2)
+  set bit2 = "$&bit2"
+  set bit1 = "$&bit1"
+  set bit0 = "$&bit0"
+  alterparam trim2 = $bit2
+  alterparam trim1 = $bit1
+  alterparam trim0 = $bit0
+  set low = -0.16
+  set high = 0.64
+  repeat $steps
+    let middle = ($low + $high)/2
+    set middle = "$&middle"
+    alterparam vref = $middle
+    reset
+    tran 100p $tend 0 2n
+    meas tran supply find v(vdd) at=$tend
+    meas tran q_end find v(xw.xc_x15_q) at=$tend
+    meas tran qb_end find v(xw.xc_x15_qb) at=$tend
+    if q_end - qb_end gt supply/2
+      set low = $middle
+    else
+      set high = $middle
+    end
+  end
+  if $low = -0.16
+    echo "error: the far cell was not written at any VREF at code $code"
+    quit 1
+  end
+  if $high = 0.64
+    echo "error: the far cell was written at every VREF at code $code"
+    quit 1
+  end
+  let margin = 1000*$low
+  echo "margin_mv_$code = $&margin"
+  if $code gt 0
+    let step = margin - $previous
+    if step lt $minstep
+      set minstep = "$&step"
+    end
+  end
+  set previous = "$&margin"
+end
+echo "margin_step_mv = $minstep"
+
+* FAILING CASE OF CODE 1
+* VREF at 0.232 V lay between the margins of codes 1 and 0 when NBL floated to the end of the
+* boost, so code 0 wrote and code 1 did not.
+alterparam vref = 0.232
+set written = 0
+foreach code 0 1 2 3
+  let bit1 = floor($code/2)
+  let bit0 = $code - 2*floor($code/2)
+  set bit1 = "$&bit1"
+  set bit0 = "$&bit0"
+  alterparam trim2 = 0
+  alterparam trim1 = $bit1
+  alterparam trim0 = $bit0
+  reset
+  tran 100p $tend 0 2n
+  meas tran supply find v(vdd) at=$tend
+  meas tran q_end find v(xw.xc_x15_q) at=$tend
+  meas tran qb_end find v(xw.xc_x15_qb) at=$tend
+  if q_end - qb_end gt supply/2
+    let count = $written + 1
+    set written = "$&count"
+  else
+    echo "code $code does not write at VREF 0.232 V"
+  end
+end
+echo "codes_written_232 = $written"
+rusage time
+.endc
+.end

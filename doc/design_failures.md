@@ -51,3 +51,42 @@ simulation of the schematic unless it says otherwise.
   write current has ended before BOOST. The units were raised from 1.15 to 1.3 um MIMs, so the
   bank gives the far cell 135 mV at slow and at most 201 mV at the mux end at fast (nbl bench at
   the five corners and at fast, -40 C, schematic).
+
+## Code 1 wrote worse than code 0
+
+- Seen: on the first-cut schematic at slow with nominal devices and the write reference at
+  0.232 V, the far cell was written at code 0, not at code 1, and again at codes 2 and 3 (the
+  wmargin deck with VREF fixed and the code stepped, first-cut netlist). The margin by code at slow
+  was 236.9 mV at code 0 and 227.5 mV at code 1.
+- Cause: at any nonzero code the clamp let NBL float from two gates after BOOST to the end of the
+  boost window, about 2.4 ns. A cell that has not flipped yet pushes its pull-up current into the
+  floating NBL, about 6 fC over the window, while one unit pulls about 1 fC out of it. Opening the
+  clamp later would gain only the few gate delays before the plate edge.
+- Fix: the clamp closes again seven inverter stages after BOOST, about 0.3 ns after the plate edge
+  at slow, so NBL floats only while the pulse lasts. On the first-cut netlist, 11 and 9 stages
+  still lost code 1 at 0.232 V; 7 and 5 stages wrote all four codes. The write driver has the
+  7-stage chain. The own rows margin_by_code and code_one_case (wcode bench, slow) keep the case.
+
+## Precharge fought the write driver
+
+- Seen: at the end of a write at slow, code 7, PREB fell at 5.58 ns, WE at 5.70 ns and the
+  pull-down gate at 5.95 ns, so precharge and the pull-down fought through the mux for about
+  0.37 ns and NBL rose to +300 mV while the clamp held it.
+- Cause: WE and PREB both followed LOPEN, PREB through one inverter and the pull-down gate through
+  four gates.
+- Fix: WE now ends with ACTD (the end of the boost window), and PREB waits for ACTE, which trails
+  ACTD by twelve stages. On the schematic at slow, code 7, the pull-down gate is low at 5.72 ns and
+  PREB crosses half the supply at 6.01 ns (nbl bench deck, one transient). The rise of NBL that
+  remains after the write (nbl_after_mv, about 240 mV at slow on the schematic) is the bank's plates
+  rising while the clamp holds NBL, with the pull-down already off.
+
+## Hold time from the start flip-flop
+
+- Seen: the latches closed 0.46 ns (typical) to 0.71 ns (slow) after CLK, behind the clock
+  buffer, the start flip-flop and the busy NOR, so an input moving 0.5 ns after CLK at slow was
+  still taken. The hold bench with the latch enable taken from ACT reads 0.64 ns at slow.
+- Cause: LOPEN was the busy NOR of ACT and the delayed tail.
+- Fix: LOPEN is a NOR of the CLK pin and BUSY, so the latches close one gate after the pin and
+  open once CLK is low and the access is over. Precharge keeps its own NOR of ACT and ACTE, so the
+  clock's duty cycle moves no precharge edge. The hold time is 0.020 ns at slow and 0.030 ns at
+  fast (hold bench, schematic).
