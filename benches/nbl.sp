@@ -42,11 +42,11 @@ RD ds d 200
 * A bench copy of one unit's MIM, charged to VDD, gives the unit value at the corner.
 VUNIT units 0 pwl(0 0 0.1n 0 0.2n {vdd})
 RUNIT units unit 200
-XUNIT unit 0 cap_cmim w=1.4u l=1.4u
+XUNIT unit 0 cap_cmim w=1.5u l=1.5u
 
 .control
 set num_threads=1
-save v(xw.xb_m0) v(xw.xb_m1) v(xw.xb_m3) v(vdd) v(xw.xb_plate2) v(boost) v(wl15) v(xw.nbl) v(blb) v(xw.xc_x15_q) v(xw.xc_x15_qb) i(vunit)
+save v(xw.xb_m0) v(vdd) v(xw.xb_plate2) v(boost) v(wl15) v(xw.nbl) v(blb) v(xw.xc_x15_q) v(xw.xc_x15_qb) i(vunit)
 set tend = 9n
 set minstep = 1e6
 
@@ -170,18 +170,11 @@ echo "cp_ff = $&cp"
 let after_mv = 1000*nbl_after
 echo "nbl_after_mv = $&after_mv"
 
-* BANK MIDPOINTS
+* BANK MIDPOINT
+* Every unit is drawn alike, and only the weight-1 unit's midpoint keeps its schematic name in the
+* extracted netlist, since LVS cannot tell the units of one weight apart.
 meas tran mid_one min v(xw.xb_m0) from=boost_on to=$tend
-meas tran mid_two min v(xw.xb_m1) from=boost_on to=$tend
-meas tran mid_four min v(xw.xb_m3) from=boost_on to=$tend
-let mid_min = mid_one
-if mid_two lt mid_min
-  let mid_min = mid_two
-end
-if mid_four lt mid_min
-  let mid_min = mid_four
-end
-let mid_mv = 1000*mid_min
+let mid_mv = 1000*mid_one
 echo "mid_min_mv = $&mid_mv"
 rusage time
 .endc

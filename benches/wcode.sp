@@ -85,6 +85,9 @@ foreach code 0 1 2 3 4 5 6 7
   end
   let margin = 1000*$low
   echo "margin_mv_$code = $&margin"
+  if $code = 0
+    set code0_low = $low
+  end
   if $code gt 0
     let step = margin - $previous
     if step lt $minstep
@@ -96,31 +99,38 @@ end
 echo "margin_step_mv = $minstep"
 
 * FAILING CASE OF CODE 1
-* VREF at 0.232 V lay between the margins of codes 1 and 0 when NBL floated to the end of the
-* boost, so code 0 wrote and code 1 did not.
-alterparam vref = 0.232
-set written = 0
-foreach code 0 1 2 3
-  let bit1 = floor($code/2)
-  let bit0 = $code - 2*floor($code/2)
-  set bit1 = "$&bit1"
-  set bit0 = "$&bit0"
-  alterparam trim2 = 0
-  alterparam trim1 = $bit1
-  alterparam trim0 = $bit0
-  reset
-  tran 100p $tend 0 2n
-  meas tran supply find v(vdd) at=$tend
-  meas tran q_end find v(xw.xc_x15_q) at=$tend
-  meas tran qb_end find v(xw.xc_x15_qb) at=$tend
-  if q_end - qb_end gt supply/2
-    let count = $written + 1
-    set written = "$&count"
+* VREF at 0.232 V lay between the margins of codes 1 and 0 of the first cut, whose NBL floated to
+* the end of the boost, so code 0 wrote and code 1 did not. The same test then runs at code 0's
+* own margin on this circuit, the highest VREF at which code 0 still writes.
+foreach level 0.232 $code0_low
+  alterparam vref = $level
+  set written = 0
+  foreach code 0 1 2 3
+    let bit1 = floor($code/2)
+    let bit0 = $code - 2*floor($code/2)
+    set bit1 = "$&bit1"
+    set bit0 = "$&bit0"
+    alterparam trim2 = 0
+    alterparam trim1 = $bit1
+    alterparam trim0 = $bit0
+    reset
+    tran 100p $tend 0 2n
+    meas tran supply find v(vdd) at=$tend
+    meas tran q_end find v(xw.xc_x15_q) at=$tend
+    meas tran qb_end find v(xw.xc_x15_qb) at=$tend
+    if q_end - qb_end gt supply/2
+      let count = $written + 1
+      set written = "$&count"
+    else
+      echo "code $code does not write at VREF $level V"
+    end
+  end
+  if $level = 0.232
+    echo "codes_written_232 = $written"
   else
-    echo "code $code does not write at VREF 0.232 V"
+    echo "codes_written_code0 = $written"
   end
 end
-echo "codes_written_232 = $written"
 rusage time
 .endc
 .end

@@ -174,3 +174,114 @@ the shortest run that shows it, where the part exists.
        column must keep it where undershoot_top still holds at slow.
      - undershoot_top, undershoot_top_fast, cp_ff of the nbl bench; the drawn column is not yet
        built
+
+Findings on the first cut
+-------------------------
+
+The landed first cut was reviewed with short scratch decks, one bench at one corner each, and the
+next steps were read before they were built. Each case below was reproduced or measured on the
+circuit as it stands now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R18
+     - At slow with VREF at 0.232 V, between the margins of code 1 (227.5 mV) and code 0
+       (236.9 mV), the far cell was written at code 0 and not at code 1. Reproduced on the
+       first-cut netlist: codes 0, 2 and 3 write, code 1 does not.
+     - serious
+     - The clamp closes again seven stages after BOOST, about 0.3 ns after the plate edge, so a
+       cell that has not flipped can charge the floating NBL only while the pulse lasts (see R25).
+     - own rows margin_by_code (wcode bench, smallest rise of the margin from one code to the
+       next, at least 0 mV) and code_one_case (codes 0 to 3 at 0.232 V, all four must write),
+       both at slow
+   * - R19
+     - A guard of two codes adds about 22 mV of margin, not 50 mV.
+     - serious
+     - Superseded by R26.
+     - see R26
+   * - R20
+     - With VREF at VSS the far cell flips before BOOST rises, so no row sees the assist decide
+       anything, and a controller that never steps would still pass trim_code.
+     - serious
+     - The wcode bench runs every code with VREF raised until the write fails, so the assist
+       decides the write margin there. The stressed pick of the trim bench is not built yet.
+     - margin_by_code, code_one_case; the trim bench's stressed rows are not yet built
+   * - R21
+     - The latches closed 0.46 to 0.71 ns after CLK, so the next cycle's inputs from a flip-flop
+       on the same clock could be taken into the running access.
+     - serious
+     - The latches close from the CLK pin through one NOR gate. The hold time is 0.020 ns at
+       slow and 0.030 ns at fast (schematic), and every bench moves its inputs 0.1 ns after the
+       rising edge.
+     - own row hold_time (hold bench, slow and fast, at most 0.1 ns); pattern, access and power
+       with inputs moving 0.1 ns after the edge; the fault latch_enable_from_act (0.64 ns at
+       slow) must fail hold_time
+   * - R22
+     - Extraction could add only about 8.5 fF to the written bit line before undershoot_top
+       failed at slow.
+     - serious
+     - The column was drawn and extracted before the bank's unit was set, and the unit grew
+       from 1.3 to 1.5 um. With the drawn column, Cp is about 53.5 fF at slow and the far cell
+       sees 139.5 mV, and about 15 fF more would still meet 120 mV. At fast, -40 C the mux end
+       sees 189.3 mV against the 300 mV bound.
+     - undershoot_top and undershoot_top_fast with the column extracted, drawn_undershoot_top
+       (colnbl bench, signoff/wcol.toml), Cp printed by the nbl bench
+   * - R23
+     - Precharge fought the write driver's pull-down for about 0.37 ns at the end of a write,
+       and NBL rose to +300 mV.
+     - minor
+     - WE ends with ACTD and PREB waits twelve stages after it: at slow the pull-down gate is low
+       about 0.29 ns before PREB crosses half the supply (schematic).
+     - nbl bench's own figure nbl_after_mv (the NBL peak after the write, now the plates rising
+       against the closed clamp); power row
+   * - R24
+     - The read margin row holds by 21 mV and the leakage stretch row by 24%, and the nominal
+       leakage reads about 12% below arrays with every cell's own mismatch.
+     - minor
+     - The cell stands. An own stretch row holds the array leakage at fast with every cell
+       drawing its own mismatch, ten fixed-seed samples, each under 2 uA.
+     - leakage (stretch), own stretch row leakage_mismatch
+   * - R25
+     - Floating NBL only from the plate edge removes about 0.25 ns of a 2.4 ns float and would
+       not mend R18.
+     - serious
+     - The float ends shortly after the plate edge instead. On the first-cut netlist, a reclamp
+       11 or 9 stages after BOOST still lost code 1 at 0.232 V, and 7 or 5 stages wrote all four
+       codes; the driver uses 7.
+     - margin_by_code, code_one_case
+   * - R26
+     - The guard step must add 50 mV of margin at slow, which two codes did not.
+     - serious
+     - The guard step is G codes, the fewest that add at least 50 mV of write margin at slow from
+       every code where it fits, from the margin by code of the wcode bench. See
+       doc/write_assist.md for G and the production code.
+     - margin_by_code; trim_code and the controller bench are not yet built
+   * - R27
+     - The model's credit per code did not match the transistors.
+     - serious
+     - The model will take the measured write margin of each code.
+     - not yet (model and trim bench)
+   * - R28
+     - Closing the latches from the clock could still leave 0.2 ns of hold time, and tied
+       precharge to CLK falling.
+     - serious
+     - The latch enable is a NOR of the CLK pin and BUSY, one stage, while PREB keeps its own NOR
+       of ACT and ACTE, so the clock's duty cycle moves no precharge edge.
+     - hold_time, pattern bench at every corner
+   * - R29
+     - The planned additions would add 160 to 210 CPU minutes, and stripping col's wire loads
+       for LVS would strip them from every undrawn column.
+     - minor
+     - col is split into colcore, which LVS compares and which holds no estimated load, and col,
+       the wrapper with the bit-line load for the twelve undrawn columns. The write-margin,
+       undershoot, margin-by-code and access benches run one write column with its read path
+       (benches/wcolumn.inc) instead of a whole slice. The circuit fault aims at the short hold
+       bench.
+     - the README's CPU times and CI wall time

@@ -7,7 +7,7 @@ import tech
 from tech import (ACTIV, GATPOLY, PSD, NWELL, CONT, METAL1, VIA1, METAL2, VIA2, METAL3, VIA3, METAL4,
                   VIA4, METAL5, TOPVIA1, TOPMETAL1)
 
-SIDE = 1.4  # MIM side of every unit capacitor (um), in steps of 0.01
+SIDE = 1.5  # MIM side of every unit capacitor (um), in steps of 0.01
 
 KIT = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout"
 sys.path[:0] = [KIT + "/python", KIT + "/python/pycell4klayout-api/source/python"]
@@ -260,8 +260,4 @@ def draw(layout):
 
 
 if __name__ == "__main__":
-    layout = tech.new_layout()
-    cell, pins = draw(layout)
-    for name, (layer, shape) in pins.items():
-        tech.label(layout, cell, name, layer, shape)
-    layout.write(sys.argv[1])
+    tech.write_block(draw, sys.argv[1])

@@ -277,8 +277,4 @@ def strap(y):
 
 
 if __name__ == "__main__":
-    layout = tech.new_layout()
-    cell, pins = draw(layout)
-    for name, (layer, shape) in pins.items():
-        tech.label(layout, cell, name, layer, shape)
-    layout.write(sys.argv[1])
+    tech.write_block(draw, sys.argv[1])

@@ -8,7 +8,7 @@ LAYER_PROPERTIES = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                                 "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
 
 
-def main(gds, png, width=900, height=1400):
+def main(gds, png, width=560, height=880):
     view = lay.LayoutView()
     view.load_layout(gds)
     view.load_layer_props(LAYER_PROPERTIES)

@@ -47,3 +47,12 @@ def label(layout, cell, name, layer, shape):
     """Labels a port on the pin purpose of its metal, over the drawn shape."""
     cell.shapes(layout.layer(*PIN[layer])).insert(shape)
     cell.shapes(layout.layer(*PIN[layer])).insert(db.DText(name, db.DTrans(shape.center())))
+
+
+def write_block(draw, path):
+    """Writes one block on its own, with its ports labelled, for checking it alone."""
+    layout = new_layout()
+    cell, pins = draw(layout)
+    for name, (layer, shape) in pins.items():
+        label(layout, cell, name, layer, shape)
+    layout.write(path)

@@ -69,8 +69,9 @@ def draw(layout):
     bank_pins, bank = place(layout, top, boost, LEFT, 0)
     driver_cell, driver_pins = wdrv.draw(layout)
     driver_box = driver_cell.dbbox()
-    # the driver's NBL pin sits right above the bank's, so NBL goes straight up
-    driver_x = grid(max(LEFT, bank_pins["NBL"][1].center().x - driver_pins["NBL"][1].center().x))
+    # The driver's left edge lines up with the bank's, which keeps the supply straps short; NBL
+    # then crosses from the driver's left half to the bank's tap at its right end on Metal3.
+    driver_x = LEFT
     driver_y = bank.top + GAP
     top.insert(db.DCellInstArray(driver_cell.cell_index(), db.DTrans(driver_x, driver_y)))
     driver_pins = {name: (layer, shape.moved(driver_x, driver_y)) for name, (layer, shape) in driver_pins.items()}
