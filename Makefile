@@ -2,6 +2,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
+export PDK_ROOT ?= /opt/pdk
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 .PHONY: pattern test unit signoff generated gds png corners crossings writetrip benchmark clean
@@ -48,13 +49,13 @@ CROSSINGS := ss_hot_low,125,1.08 ss_hot_high,125,1.32 ff_cold_low,-40,1.08 ff_ho
 CROSSING_BENCHES ?= rsnm saoffset hold access nbl
 crossings: generated gds
 	mkdir -p build/crossings
-	printf '%s\n' $(CROSSINGS) | tr ',' ' ' | xargs -P 4 -n 3 sh -c \
+	printf '%s\n' $(CROSSINGS) | tr ',' ' ' | xargs -P 3 -n 3 sh -c \
 	  '$(SIGNOFF) sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $$0 --at temp=$$1 --at vdd=$$2 \
 	   --samples 3 -j 1 --out build/crossings/$$0 > build/crossings/$$0.log 2>&1; echo "$$0: exit $$?"'
 
 # CPU time of each bench at typical, one thread; rsnm and wmargin have only mismatch rows, so they
 # run two samples and their time is for both
-BENCHES := pattern nbl access power leakage decode saoffset
+BENCHES := pattern nbl access power leakage decode saoffset hold wcode
 SAMPLED := rsnm wmargin
 benchmark: generated
 	mkdir -p build/benchmark

@@ -49,16 +49,40 @@ RWL12 0 wl12 1k
 RWL13 0 wl13 1k
 RWL14 0 wl14 1k
 
-* DRAWN COLUMN AND ITS DATA LINES
+* DRAWN COLUMN
 XW bl blb wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 preb dl dlb sel selb d we boost t0 t1 t2 vref vdd 0 wcol
-XM1 vdd vdd dl dlb 0 vdd vdd 0 muxleg
-XM2 vdd vdd dl dlb 0 vdd vdd 0 muxleg
-XM3 vdd vdd dl dlb 0 vdd vdd 0 muxleg
-XDP preb dl dlb vdd dlpre
-XSA 0 dl dlb q vdd 0 sa
+XL dl dlb preb vdd 0 dataload
 CDL dl 0 3f
 CDLB dlb 0 3f
-CQ q 0 10f
+
+* DATA-LINE LOADS
+* The analog configuration judges a row only on extracted netlists, so the blocks that are not
+* drawn here load the data lines as the devices of theirs that touch them, at the sizes of
+* spice/muxleg.sp, dlpre.sp and sa.sp: three mux legs switched off with their bit lines at VDD,
+* the data-line precharge, and the sense amplifier's input pair with its tail and reset devices,
+* SAE low.
+.subckt dataload DL DLB PREB VDD VSS
+XN1L VDD VSS DL VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XP1L VDD VDD DL VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XN1R VDD VSS DLB VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XP1R VDD VDD DLB VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XN2L VDD VSS DL VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XP2L VDD VDD DL VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XN2R VDD VSS DLB VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XP2R VDD VDD DLB VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XN3L VDD VSS DL VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XP3L VDD VDD DL VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XN3R VDD VSS DLB VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XP3R VDD VDD DLB VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XPREL DL PREB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XPRER DLB PREB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XPREQ DL PREB DLB VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XTAIL tail VSS VSS VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XINL left DL tail VSS sg13_lv_nmos w=2u l=0.25u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XINR right DLB tail VSS sg13_lv_nmos w=2u l=0.25u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XRIL left VSS VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XRIR right VSS VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+.ends dataload
 CWL wl15 0 12.9f
 CPREB preb 0 41.7f
 CWE we 0 19.4f

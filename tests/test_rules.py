@@ -88,3 +88,27 @@ def test_cases_match_generator(tmp_path):
     assert fresh == sorted(path.name for path in CASES.glob("*.gds"))
     for name in fresh:
         assert (tmp_path / name).read_bytes() == (CASES / name).read_bytes(), name
+
+
+# NETLIST CROSS-CHECK
+def run_with_netlist(script, netlist):
+    return subprocess.run([sys.executable, str(ROOT / "rules" / script), str(CASES / "labelled.gds"),
+                           "--netlist", str(netlist)], capture_output=True, text=True)
+
+
+def test_netlist_with_the_labelled_ports():
+    result = run_with_netlist("lub.py", CASES / "labelled_match.sp")
+    assert result.returncode == 0, result.stderr
+    assert "lub_worst_um = 14" in result.stdout
+
+
+@pytest.mark.parametrize("script", ["lub.py", "widespace.py"])
+def test_netlist_with_other_ports_fails(script):
+    result = run_with_netlist(script, CASES / "labelled_mismatch.sp")
+    assert result.returncode == 1 and "differ" in result.stderr
+
+
+@pytest.mark.parametrize("script", ["lub.py", "widespace.py"])
+def test_missing_netlist_fails(script, tmp_path):
+    result = run_with_netlist(script, tmp_path / "absent.sp")
+    assert result.returncode == 1 and "no such netlist" in result.stderr

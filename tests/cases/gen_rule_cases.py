@@ -71,6 +71,15 @@ def lub_diagonal(layout, cell):
     box(layout, cell, ACTIV, 13, 13, 17, 17)       # corner (17, 17) is 16 by 16 from (1, 1): 22.627 um
 
 
+def labelled(layout, cell):
+    tie(layout, cell, 0, 0)
+    box(layout, cell, ACTIV, 5, 0, 15, 1)          # 14 um
+    for name, x in (("A", 0), ("B", 4)):
+        box(layout, cell, METAL1, x, 3, x + 1, 4)
+        cell.shapes(layout.layer(8, 2)).insert(db.DBox(x, 3, x + 1, 4))
+        cell.shapes(layout.layer(8, 2)).insert(db.DText(name, db.DTrans(x + 0.5, 3.5)))
+
+
 # WIDE-LINE SPACE
 # Pairs of lines 10 um long; the space and the width decide.
 def pair(layout, cell, layer, x, width, space, length=10.0, offset=0.0):
@@ -110,7 +119,7 @@ def space_topmetal2(layout, cell):
 CASES = {
     "lub_pass": lub_pass, "lub_fail": lub_fail, "lub_near_far": lub_near_far,
     "lub_far_near": lub_far_near, "lub_in_well": lub_in_well, "lub_no_tie": lub_no_tie,
-    "lub_diagonal": lub_diagonal,
+    "lub_diagonal": lub_diagonal, "labelled": labelled,
     "space_pass": space_pass, "space_fail": space_fail, "space_short_run": space_short_run,
     "space_narrow": space_narrow, "space_metal1": space_metal1,
     "space_wide_first": lambda layout, cell: space_two_orders(layout, cell, 0.20, 0.23),

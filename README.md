@@ -6,9 +6,11 @@ at an automotive microcontroller. The 6T cell keeps a narrow access device for r
 a capacitively coupled negative bit-line pulse (NBL) with a 3-bit trim code gives the write
 margin back at low supply and cold.
 
-Every block is hand-written SPICE in spice/. The macro is a first cut that writes and reads its
-checkerboard at all five corners on the schematic. Nothing is drawn yet, and the real-number
-model and the trim controller are not built.
+Every block is hand-written SPICE in spice/. The write column of data bit 0 (its precharge, 16
+cells, mux leg, write driver and boost bank) is drawn by a klayout.db script, DRC and LVS clean
+with the kit's KLayout decks, and every bench that holds it simulates it extracted. The macro
+writes and reads its checkerboard at all five corners that way. The real-number model, the trim
+controller and the timing characterization are not built yet.
 
 ## Block diagram
 
@@ -29,33 +31,52 @@ model and the trim controller are not built.
                                                          Q[3:0]
 ```
 
-The assemblies above the leaf blocks (col, wcol, slice, array, sram64x4) are plain netlists that
-carry the estimated wire loads as named capacitors, with the basis of each estimate in the file.
-The slice level, one data bit, is added to the plan's assemblies so the write-assist and access
-benches can drive one bit with the real control and decoders.
+The assemblies above the leaf blocks (col, slice, array, sram64x4) are plain netlists that carry
+the estimated wire loads as named capacitors, with the basis of each estimate in the file. colcore
+is the bare column (precharge, 16 cells, mux leg) that LVS compares, and col wraps it with the
+bit-line load of the twelve undrawn columns. wcol (colcore, wdrv and boost) holds no estimated
+load, since it is drawn and extracted, and every slice uses the same extracted wcol. The slice
+level, one data bit, is added to the plan's assemblies.
+
+## Layout
+
+`make gds` runs layout/wcol.py, which writes build/gds/wcol.gds from one klayout.db module a
+block (layout/colcore.py, wdrv.py, boost.py). The GDS is not committed. doc/layout.md describes
+the floor plan, and `make png` draws doc/wcol_layout.png. signoff reports an area of 1670.1 um2
+for wcol (27.2 by 61.4 um bounding box). The cell is 4.40 by 1.84 um. The area of the whole
+macro is not drawn yet; by the plan's estimate it is about 3,500 um2 of array and 2,500 um2 of
+periphery, and at the drawn pitch the array alone is 16 columns of 4.40 um by 16 rows of 1.84 um,
+about 2,070 um2.
 
 ## Results
 
-All figures come from the schematic (no layout is drawn yet) in the sign-off run that `make test`
-makes (`signoff run signoff/sram64x4.toml`), with the production trim code 2. Mismatch rows use 30
-fixed-seed samples.
+Every figure below comes from `signoff run` on the two configurations, as `make test` makes it,
+with the production trim code 5. In signoff/sram64x4.toml (kind models) the write column is
+drawn and extracted (capacitance only) in every bench that holds it: pattern, nbl, wmargin,
+wcode, access and power, while the rest of the macro is its schematic; signoff prints those rows
+as met "on the schematic" because most of the netlist is. signoff/wcol.toml (kind analog) judges
+the drawn column alone. Mismatch rows use 30 fixed-seed samples, and the leakage mismatch row 10.
 
-| Row | Limit | Figure | Bench | Corners | Status |
-|---|---|---|---|---|---|
-| function_typical | 128 bits | 128 | pattern | typical | met |
-| function_corners | 128 bits | 128 at every corner | pattern | typical, slow, fast, sf_cold, fs_hot | met |
-| write_margin | at least 50 mV, mean less 3 sigma | 204.2 mV (mean 240.5, sigma 12.1) | wmargin | slow | met |
-| undershoot_top | at least 120 mV at the far cell | 135.4 (slow) to 185.8 mV (fast) | nbl | all five | met |
-| undershoot_top_fast | at most 300 mV at the mux end | 200.5 mV (-40 C), 187.2 mV (125 C) | nbl | fast | met |
-| undershoot_monotonic | at least 1 mV a code | 7.4 mV (slow) | nbl | all five | met |
-| write_disturb | 0 cells | 0 | nbl | all five | met |
-| read_snm | at least 70 mV, mean less 3 sigma | 91.2 (fs_hot), 98.1 (fast), 164.2 (typical), 190.0 (sf_cold), 190.6 mV (slow) | rsnm | all five | met |
-| read_access | at most 4 ns | 1.51 ns (-40 C), 1.97 ns (125 C) | access | slow | met |
-| power | at most 200 uW | 74.7 uW | power | typical | met |
-| leakage (stretch) | at most 2 uA | 1.51 uA | leakage | fast | met |
-| model_access | at most 15% | not built | model | all five | open |
-| trim_code | 0 codes | not built | trim | slow | open |
-| controller rows (six) | | not built | ctrl, flow | | open |
+| Row | Limit | Figure | Bench | Corners | Netlist | Status |
+|---|---|---|---|---|---|---|
+| function_typical | 128 bits | 128 | pattern | typical | wcol extracted | met |
+| function_corners | 128 bits | 128 at every corner | pattern | all five | wcol extracted | met |
+| write_margin | at least 50 mV, mean less 3 sigma | 243.2 mV (mean 281.3, sigma 12.5) | wmargin | slow | wcol extracted | met |
+| undershoot_top | at least 120 mV at the far cell | 138.9 (sf_cold) to 169.0 mV (fast) | nbl | all five | wcol extracted | met |
+| undershoot_top_fast | at most 300 mV at the mux end | 189.3 mV (-40 C), 169.0 mV (125 C) | nbl | fast | wcol extracted | met |
+| undershoot_monotonic | at least 1 mV a code | 4.9 mV (fast) | nbl | all five | wcol extracted | met |
+| write_disturb | 0 cells | 0 | nbl | all five | wcol extracted | met |
+| read_snm | at least 70 mV, mean less 3 sigma | 91.2 (fs_hot), 98.1 (fast), 164.2 (typical), 190.0 (sf_cold), 190.6 mV (slow) | rsnm | all five | schematic (one cell) | met |
+| read_access | at most 4 ns | 1.53 ns (-40 C), 1.98 ns (125 C) | access | slow | wcol extracted | met |
+| power | at most 200 uW | 88.5 uW | power | typical | wcol extracted | met |
+| leakage (stretch) | at most 2 uA | 1.51 uA nominal; 1.63 to 1.76 uA with every cell's own mismatch | leakage | fast | schematic (array) | met |
+| drawn_undershoot_top | at least 120 mV | 140.7 (slow) to 173.0 mV | colnbl | all five | wcol extracted, alone | met |
+| model_access | at most 15% | not built | model | all five | | open |
+| trim_code | 0 codes | not built | trim | slow | | open |
+| controller rows (six) | | not built | ctrl, flow | | | open |
+
+signoff/wcol.toml also requires zero DRC errors with the kit's deck and an LVS match; both pass,
+and its run ends SIGNOFF PASS.
 
 Our own rows:
 
@@ -64,52 +85,59 @@ Our own rows:
 | pattern_disturb | 0 cells | 0 | pattern | all five |
 | pattern_q_hold | 0 changes | 0 | pattern | all five |
 | pattern_write_read | 1 word | 1 | pattern | all five |
-| boost_midpoint | at least 0 mV | 469.1 mV (fs_hot) | nbl | all five |
+| boost_midpoint | at least 0 mV | 524.8 mV (fs_hot) | nbl | all five |
 | sa_offset_sigma | at most 33 mV | 24.6 (slow) to 31.0 mV (fast) | saoffset | all five |
 | sa_delay | at most 600 ps | 248.7 (fast) to 526.7 ps (slow) | saoffset | all five |
 | sa_hold | 1 | 1 | saoffset | all five |
-| read_split | at least 200 mV | 824.3 mV (slow) to 1285.7 mV (fast) | access | all five |
-| read_split_slow_hot | at least 200 mV | 1040.4 mV | access | slow, 125 C |
+| read_split | at least 200 mV | 727.2 mV (slow) to 1270.2 mV (fast) | access | all five |
+| read_split_slow_hot | at least 200 mV | 999.4 mV | access | slow, 125 C |
 | decode_onehot | 0 lines | 0 | decode | typical, slow |
 | decode_addresses | 64 | 64 | decode | typical, slow |
+| hold_time | at most 0.1 ns | 0.020 (slow), 0.030 ns (fast) | hold | slow, fast |
+| margin_by_code | at least 0 mV | 9.4 mV | wcode | slow |
+| code_one_case | 4 codes | 3 (code 0 misses at 0.232 V) | wcode | slow, unmet, in signoff/pending |
+| code_zero_level | 4 codes | 4 | wcode | slow |
+| leakage_mismatch (stretch) | at most 2 uA, each of 10 samples | 1.632 to 1.763 uA | leakage | fast |
+| lub_violations, lub_worst | 0 areas, at most 20 um | 0, 15.05 um | lub (rules/lub.py) | geometry |
+| wide_space_violations, wide_space_margin | 0 gaps, at least 0 um | 0, 0.16 um | widespace (rules/widespace.py) | geometry |
+
+The leakage figure of the nominal array reads about 12% below arrays whose cells each draw their
+own mismatch, so both are given.
+
+### Trim code
 
 The cell writes with no assist at every corner (+0.31 V static trip at slow, doc/bitcell.md), so
-the first code that writes at slow is 0 and the production code is 2, the first pass plus a guard
-of two codes. The bank's undershoot at code 2 is 44 mV at the far cell at slow.
+the first code that writes at slow is 0. The guard step is the fewest codes that add 50 mV of write
+margin at slow from every code where they fit, read from the margin by code of the wcode bench:
+four codes add 43.8 mV from code 0, five add 53.1 to 56.3 mV, so the guard step is five codes and
+the production code is 5 (doc/write_assist.md, Trim code).
 
-### CPU time at typical
+### Crossings
 
-One thread a run, user CPU time at typical on the 8-core development machine. The pattern figure
-is the CPU time of its ngspice process in the full sign-off run of this revision. The others come
-from `make benchmark`, which runs each bench once at typical with `signoff sim` (where a row also
-sweeps temperature, that sweep runs too, and the benches with only mismatch rows run two samples).
-The pattern bench takes more than the 15 minutes a corner that was planned, and doc/run_time.md
-says what dominates.
+`make crossings` runs the shortest bench of every block at twelve crossings of process, supply,
+temperature and MIM corner that the five corners leave out. Every row that those benches feed
+was met at every crossing (doc/crossings.md).
 
-| Bench | Runs at typical | CPU time | Per run |
+### Faults
+
+| Fault | Configuration | Must fail | Caught |
 |---|---|---|---|
-| pattern | 1 | 22.8 min | 22.8 min |
-| nbl | 3 (27, -40 and 125 C) | 307 s | about 100 s |
-| wmargin | 2 samples | 204 s | about 100 s |
-| access | 3 (27, -40 and 125 C) | 130 s | about 43 s |
-| power | 1 | 143 s | 143 s |
-| decode | 1 | 303 s | 303 s |
-| saoffset | 1 | 17 s | 17 s |
-| leakage | 1 | 9 s | 9 s |
-| rsnm | 2 samples | 2 s | about 1 s |
-
-`.ci/run` on a clean clone took 33 minutes of wall time on 8 cores, and `signoff run` alone used
-255 minutes of CPU.
+| tests/faults/latch_enable_from_act.patch: the latch enable taken from ACT instead of the CLK pin | sram64x4 | hold_time (0.64 ns at slow) | yes |
+| tests/faults/jog_missing_via.patch: the lower Via2 of each Metal3 step left out of layout/wcol.py | wcol | LVS | yes |
 
 ## Timing
 
-Each access is self-timed from the rising edge of CLK. The latches close about 0.4 ns (typical)
-to 0.6 ns (slow) after the edge, the word line rises about 0.65 ns after it, and the access and its
-precharge are over 4.7 ns (typical) to 5.8 ns (slow) after it (control runs of ctrl alone). The
-benches clock at 10 ns and move the inputs 1.0 ns after each rising edge. The first rising edge must
-come at least 5 ns after power-up, because the delay chains start with one internal pulse during
-which an edge is ignored. Setup, hold, minimum phases and the shortest cycle are not yet
-characterized.
+Each access is self-timed from the rising edge of CLK. The input latches close one gate after the
+CLK pin, so an input may move 0.1 ns after the edge: the hold time is 0.020 ns at slow and
+0.030 ns at fast (hold bench, schematic). The latches open again once CLK is low and the access is
+over. At slow in a write the word line rises about 1.1 ns after CLK and falls about 3.8 ns after
+it, and precharge returns about 5.5 ns after it (nbl deck, schematic). Precharge is timed by the
+access alone, so the clock's duty cycle moves no internal edge. The benches clock at 10 or 20 ns
+and move the inputs 0.1 ns after each rising edge; the decode bench drives the decoders without a
+clock, with the address moving while the enables are low, as the latches make it. The first rising
+edge must come at least 5 ns after power-up, because the delay chains start with one internal
+pulse during which an edge is ignored. Setup, the minimum phases, the shortest cycle and CLK to Q
+are not yet characterized.
 
 ## Pins
 
@@ -128,16 +156,18 @@ characterized.
 
 ```
 make pattern    # the checkerboard on the whole macro at typical, with its read-back table
-make test       # unit tests of our measurements, then signoff run on every configuration
+make test       # unit tests, the layout, then signoff run on every configuration
 ```
 
 `make test` is what CI runs (.ci/run installs what it needs first). Longer sweeps are make
-targets of their own: `make corners` runs the pattern bench at the other four corners.
+targets of their own: `make corners` runs the pattern bench at the other four corners,
+`make crossings` the crossings, `make benchmark` each bench once at typical for its CPU time, and
+`make png` the layout picture.
 
 ## Tools
 
 The project needs the machine's `signoff` command, ngspice 45 with the IHP SG13G2 kit under
-PDK_ROOT, Python 3 with pytest, and make. `signoff run` is the sign-off of this project, and only
+PDK_ROOT, Python 3 with pytest, NumPy and the klayout module, and make. `signoff run` is the sign-off of this project, and only
 a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in
 signoff/pending, which is the one list of what is not met or not built yet.
 
@@ -148,5 +178,7 @@ signoff/pending, which is the one list of what is not met or not built yet.
 - doc/write_assist.md: the boost bank, the undershoot and the production trim code.
 - doc/read_path.md: access time, split at SAE, power and the decode check.
 - doc/design_review.rst: the review findings and what covers each.
+- doc/layout.md: the drawn write column, its extraction and the own rule scripts.
+- doc/crossings.md: the crossings run and its figures.
 - doc/design_failures.md: what failed on the way, with cause and fix.
 - doc/run_time.md: the CPU time of the pattern bench and what dominates it.

@@ -10,7 +10,7 @@ The cell is a 6T latch of two half cells (`bitcell_half`, an inverter and its ac
 
 Junction areas and perimeters come from W and a 0.34 um source/drain extension. All widths and lengths are on the 5 nm grid and fit a cell of about 3 x 4.5 um under ordinary logic rules.
 
-We chose the cell from a write-trip sweep over nine candidates, then checked read stability with mismatch and standby leakage at fast. With these sizes the cell writes with no assist at every point of the sweep, so the trim at slow picks code 0 and the production code (one or two guard steps) writes everywhere.
+We chose the cell from a write-trip sweep over nine candidates, then checked read stability with mismatch and standby leakage at fast. With these sizes the cell writes with no assist at every point of the sweep, so the trim at slow picks code 0, and the production code (the first pass plus a guard step of five codes, see Write assist, Trim code) writes everywhere.
 
 ## Benches
 

@@ -28,7 +28,8 @@ simulation of the schematic unless it says otherwise.
 - Cause: LOPEN was an inverter behind BUSY, which was itself an inverter behind the busy NOR.
 - Fix: the busy NOR, widened, drives LOPEN directly and BUSY is taken from it. LOPEN now falls
   0.37 ns after CLK at typical and 0.58 ns at slow (control runs of ctrl alone), most of it the
-  clock-to-ACT delay of the start flip-flop. The benches hold the inputs for 1.0 ns.
+  clock-to-ACT delay of the start flip-flop. The benches then held the inputs for 1.0 ns, until
+  the latches were closed from the CLK pin (Hold time from the start flip-flop, below).
 
 ## Power-up access
 

@@ -8,20 +8,21 @@ Every cell on the selected word line is accessed, so in each read all sixteen co
 
 ### access
 
-One ctrl, one rowdec, one coldec and one slice, with every word line driven by the row decoder. CLK, CEN, WEN, the address bits and D come from bench sources through 200 ohm, with 100 ps edges on CLK and RA0. Q carries 10 fF. The trim pins carry the production code, although no write takes place.
+One write column with its read path (benches/wcolumn.inc): ctrl, rowdec and coldec drive the drawn and extracted write column of data bit 0, whose data lines carry the three other mux legs of the data bit, the data-line precharge and the sense amplifier. CLK, CEN, WEN, the address bits and D come from bench sources through 200 ohm, with 100 ps edges on CLK and A0. A0 passes an input latch and moves 0.1 ns after the first clock edge, so it is taken at the second; the static inputs stand for latch outputs. Q carries 10 fF. The trim pins carry the production code, although no write takes place.
 
-The other three slices of the macro are replaced by capacitors on the shared lines. Their values are the gate charge of one unit under a 100 ps ramp from 0 to VDD at typical, times three, plus the wire of the macro (7 fF on a word line, 8 fF on a control line):
+The three other data bits, this bit's three undrawn columns and the macro's wires load the shared lines as capacitors, with one value a wire and its basis in the include: the gate charge of one unit under a 100 ps ramp from 0 to VDD at typical, plus the wire (7 fF on a word line, 8 fF on a control line).
 
-| Line | Load of one slice | Bench capacitor |
+| Line | Load of one unit | Bench capacitor |
 |---|---|---|
-| word line | 0.39 fF a cell, 4 cells | 11.7 fF |
-| SAE | 7.8 fF | 31.5 fF |
-| PREB | 9.4 fF (four bit-line precharges and the data-line precharge) | 36.3 fF |
-| SEL, SELB | 1.5 fF, 1.7 fF a mux leg | 12.4 fF, 13.1 fF |
-| WE | 3.8 fF | 19.5 fF |
-| BOOST | 3.0 fF | 17 fF |
+| word line | 0.39 fF a cell, 15 cells | 12.9 fF |
+| SAE | 7.8 fF a sense amplifier, 3 | 31.4 fF |
+| PREB | 9.4 fF a data bit, 3, and 1.8 fF a column, 3 | 41.7 fF |
+| SEL, SELB | 1.5 fF, 1.7 fF a mux leg, 3 | 12.5 fF, 13.1 fF |
+| WE | 3.8 fF a write driver, 3 | 19.4 fF |
+| BOOST | 3.0 fF a write column, 3 | 17.0 fF |
+| LOPEN | 1.7 fF an input latch, 12 | 29 fF |
 
-The cell read is the far cell (row 15) of way 0. Every other cell of the slice holds the opposite value, so the fifteen unselected cells of the read column leak against the read. The first clock edge, at 5 ns, reads row 14 and leaves Q at the opposite value. The second, at 25 ns, reads row 15. The bench runs both polarities of the stored data and reports:
+The cell read is the far cell (row 15) of way 0. Every other cell of the column holds the opposite value, so the fifteen unselected cells leak against the read. The first clock edge, at 5 ns, reads row 14 and leaves Q at the opposite value. The second, at 25 ns, reads row 15. The bench runs both polarities of the stored data and reports:
 
 - `read_ns`: word line WL15 at 50% to Q at 50%, the longer of the two polarities.
 - `split_mv`: DL less DLB at SAE 50%, signed in the direction of the read, the smaller of the two. It equals |DL - DLB| when the read is correct and goes negative for a split the wrong way.
@@ -32,7 +33,7 @@ The first edge waits 5 ns after the start of the run because the sdelay chains s
 
 ### power
 
-The whole macro with the production code, clocked at 50 MHz (edges at 5, 25, 45, 65 and 85 ns) with inputs changing at the falling edges. Every input comes through 200 ohm and every Q pin carries 10 fF. All 256 cells are preset to (row + way + bit) mod 2 by a generated `.ic` block, and the deck keeps the output of the short script that generates it.
+The whole macro with the production code and the extracted write column, clocked at 50 MHz (edges at 5, 25, 45, 65 and 85 ns), with inputs moving 0.1 ns after each rising edge. Every input comes through 200 ohm and every Q pin carries 10 fF. All 256 cells are preset to (row + way + bit) mod 2 by a generated `.ic` block, and the deck keeps the output of the short script that generates it.
 
 | Cycle | Operation | Word | D3..D0 |
 |---|---|---|---|
@@ -58,30 +59,30 @@ We checked the count with a copy of the deck that swaps RA1 with RA0 at the row 
 
 ## Results
 
-Every figure is from the schematic with the kit's models, nominal devices, run with `signoff sim` at the corners of the locked limits. Slow at 125 C is the slow corner with `--at temp=125`.
+Every figure is from `signoff run signoff/sram64x4.toml` with the write column extracted and every other block on its schematic, nominal devices. Slow at 125 C is the slow corner with the row's temperature sweep.
 
 ### access
 
 | Corner | Temp (C) | read_ns | split_mv | sae_ns | Read 1 (ns) | Read 0 (ns) |
 |---|---|---|---|---|---|---|
-| typical | 27 | 1.226 | 1177 | 0.895 | 1.222 | 1.226 |
-| slow | -40 | 1.514 | 824 | 0.951 | 1.510 | 1.514 |
-| slow | 125 | 1.968 | 1040 | 1.424 | 1.959 | 1.968 |
-| fast | 125 | 1.169 | 1286 | 0.934 | 1.161 | 1.169 |
-| sf_cold | -40 | 1.273 | 863 | 0.839 | 1.256 | 1.273 |
-| fs_hot | 125 | 1.708 | 1070 | 1.286 | 1.706 | 1.708 |
+| typical | 27 | 1.232 | 1143 | 0.899 | 1.227 | 1.232 |
+| slow | -40 | 1.529 | 727 | 0.960 | 1.526 | 1.529 |
+| slow | 125 | 1.979 | 999 | 1.433 | 1.971 | 1.979 |
+| fast | 125 | 1.171 | 1270 | 0.937 | 1.163 | 1.171 |
+| sf_cold | -40 | 1.283 | 778 | 0.843 | 1.266 | 1.283 |
+| fs_hot | 125 | 1.713 | 1051 | 1.290 | 1.713 | 1.713 |
 
 `read_errors` was 0 in every run. The locked access limit of 4 ns at slow holds with 2 ns to spare at 125 C and 2.5 ns at -40 C.
 
-The split is smallest at slow, -40 C, where the cell current is lowest and the sdelay chain is fastest. At 125 C the chain slows by 0.47 ns and the cell current falls less, so the split grows. By SAE the falling data line is down to between 0.01 V (fast) and 0.29 V (slow, -40 C), so the split is set by the supply rather than by the timing. The split needed at SAE, |mean| + 6 sigma + history of the sense amplifier's offset, is 150 to 197 mV over the five corners (Sense amplifier, Split needed at SAE). The smallest split, 824 mV, is more than four times the largest need.
+The split is smallest at slow, -40 C, where the cell current is lowest and the sdelay chain is fastest. At 125 C the chain slows by 0.47 ns and the cell current falls less, so the split grows. The split needed at SAE, |mean| + 6 sigma + history of the sense amplifier's offset, is 150 to 197 mV over the five corners (Sense amplifier, Split needed at SAE). The smallest split, 727 mV, is more than three times the largest need. It was 824 mV on the first cut's schematic, before the column was drawn.
 
 ### power
 
 | Corner | avg_uw | write_pj | read_pj | reads_ok |
 |---|---|---|---|---|
-| typical | 72.6 | 1.63 | 1.27 | 2 |
+| typical | 88.5 | 2.18 | 1.36 | 2 |
 
-`write_pj` and `read_pj` are the energy from VDD in one 20 ns cycle, averaged over the two writes and the two reads. The average is 36% of the 200 uW limit.
+`write_pj` and `read_pj` are the energy from VDD in one 20 ns cycle, averaged over the two writes and the two reads. The average is 44% of the 200 uW limit. It was 74.7 uW at code 2 on the first cut's schematic; the production code is now 5, and the bank's plates swing five units in every write.
 
 ### decode
 
@@ -92,19 +93,8 @@ The split is smallest at slow, -40 C, where the cell current is lowest and the s
 
 Every line is at its rail in the middle of the enable pulse.
 
-### CPU time
-
-One ngspice thread on this machine, at typical unless noted:
-
-| Bench | Simulated | CPU time |
-|---|---|---|
-| access (two polarities, two reads each) | 2 x 37 ns | 40 s |
-| power (whole macro) | 105 ns | 2 min 22 s to 2 min 51 s, with the machine shared |
-| decode (256 cells) | 256 ns | 5 min 45 s, 6 min 2 s at slow |
-
 ## Not yet run
 
-- The extracted layout. Every figure above is from the schematic.
-- Mismatch. The access bench ran with nominal devices only, so the split is compared with the sense amplifier's sigma alone, with no mismatch in the cell, mux or sdelay.
-- Reads of the near cell (row 0) and of ways 1 to 3, and supply crossings other than the five corners.
+- Mismatch on the access bench. It runs with nominal devices only, so the split is compared with the sense amplifier's sigma alone, with no mismatch in the cell, mux or sdelay.
+- Reads of the near cell (row 0) and of ways 1 to 3.
 - The power bench at corners other than typical, and the decode bench at corners other than typical and slow.

@@ -1,83 +1,76 @@
 # Write assist
 
-The write driver pulls the low-going data line to NBL, and NBL rests on the write reference VREF (VSS in the array) through the clamp. During the boost window the clamp opens, if the trim code is nonzero, and the bank's plates fall, so NBL and the selected bit line are pushed below VSS. The bank holds seven units (weights 1, 2 and 4), and every unit stays connected to NBL at every code, so the step per code is VDD·u/(Cp + 7u).
+The write driver pulls the low-going data line to NBL, and NBL rests on the write reference VREF (VSS in the array) through the clamp. During the boost window the clamp opens, if the trim code is nonzero, and the bank's plates fall, so NBL and the selected bit line are pushed below VSS. The bank holds seven units (weights 1, 2 and 4), each two 1.5 um MIMs in series, and every unit stays connected to NBL at every code, so the step per code is VDD·u/(Cp + 7u).
 
-The boost window is the macro's own. BOOST rises one sdelay after ACT, and the word line falls one sdelay later, about 1.4 ns (typical) to 1.8 ns (slow) after BOOST. BOOST falls about 0.9 ns after the word line.
+The undershoot is a pulse. The clamp opens two gates after BOOST, the plates fall seven gates after it, and the clamp closes again seven inverter stages after BOOST, about 0.3 ns after the plate edge at slow. While NBL floats, a cell that has not flipped yet pushes its pull-up current into it, so a long float cost a low code more margin than its units gave back (doc/design_failures.md, "Code 1 wrote worse than code 0"). Once the clamp has closed again, the write goes on at VREF until the word line falls, as it does at code 0.
+
+The boost window is the macro's own. BOOST rises one sdelay after ACT, and the word line falls one sdelay later, about 1.7 ns after BOOST at slow. WE ends with BOOST, and PREB waits twelve stages more, so the pull-down has let go before precharge starts.
 
 ## Benches
 
-Both benches run one write column through ctrl, rowdec, coldec and one slice. Every input comes from a bench source through 200 ohm, and a single CLK edge at 0.5 ns starts a write of 1 to row 15, way 0 (the far cell, X15 of way 0). Writing 1 pulls BLB to NBL, so the far end of the selected bit line is FB4 and its mux end is BLB of the slice. The word, select and control lines carry the load of the three other slices and of the macro's wires as capacitors. Every cell starts at 0, so the 15 unselected cells of the written column hold their high node on BLB, the side that goes negative.
+Every write-assist bench of sram64x4.toml runs one write column (the drawn and extracted wcol) with the macro's ctrl, rowdec and coldec, the data-line precharge, the sense amplifier and the three other mux legs of its data bit (benches/wcolumn.inc). The word, select and control lines carry the other data bits and the macro's wire as capacitors, one value a wire with its basis in the include. Every input comes from a bench source through 200 ohm, and a single CLK edge at 0.5 ns starts a write of 1 to row 15, way 0, the far cell. Writing 1 pulls BLB to NBL. Every cell starts at 0, so the 15 unselected cells of the written column hold their high node on BLB, the side that goes negative.
 
-The operating point is solved with the `.ic` states held, rather than with `uic`. With `uic`, the states of nodes with no explicit capacitor were not applied, ctrl started an access at power-up and then ignored the CLK edge. Each run is one mismatch sample and keeps its draw across `alterparam` and `reset`.
+The operating point is solved with the `.ic` states held, rather than with `uic`. Each run is one mismatch sample and keeps its draw across `alterparam` and `reset`.
 
-- nbl loops the code 0 to 7 in one run. The undershoot of a node is its lowest value from BOOST rising to the word line falling. After the word line falls, the mux is off and the bit line floats until precharge, and the falling word and select lines couple it 30 to 40 mV below VSS at every code. That dip would hide the low codes, so it is left out of the window. end_mv is the far-end undershoot at BOOST falling, at code 7. unselected_flips counts the other cells of the column that end flipped at code 7. The deck fails if the far cell is not written at any code.
-- Cp comes from the NBL step as the plates fall at code 7 (from its highest value after BOOST rises to its lowest after the plates fall), with Cp = 7u(VDD/ΔV - 1). The unit u is half the charge that a bench copy of one unit MIM takes from VDD. The cell drains NBL during the 50 ps plate edge, so Cp reads slightly high.
-- wmargin raises VREF, which lifts the whole assisted low level (clamp and pull-down alike), and bisects for the highest VREF that still writes the far cell within the macro's own word-line pulse. The range is -0.16 to +0.64 V in 8 steps, so the resolution is 3.1 mV. A write counts when Q is above QB by more than VDD/2 at 8 ns, about 2 ns after precharge returns at slow. The deck fails if the bisection never moves one of its bounds. The code comes from the production trim file.
-
-One run at typical takes about 110 s for nbl (eight transients of 9 ns) and 120 s for wmargin (eight transients of 8 ns), about 11 s of analysis a transient.
+- nbl loops the code 0 to 7 in one run. The undershoot of the bit line is its lowest value from BOOST rising to the word line falling. The extraction is capacitance only, so the bit line is one node and its far cell and mux end read the same. After the word line falls, the mux is off and the bit line floats until precharge, and the falling word and select lines couple it some tens of mV below VSS at every code, so that dip is left out of the window. The code-0 figure is the start of those falling edges. end_mv is the undershoot at BOOST falling, at code 7. unselected_flips counts the other cells of the column that end flipped at code 7. nbl_after_mv is the highest NBL after BOOST falls. The deck fails if the far cell is not written at any code.
+- Cp comes from the NBL step as the plates fall at code 7, with Cp = 7u(VDD/ΔV - 1). The unit u is half the charge that a bench copy of one unit MIM takes from VDD. The cell drains NBL during the plate edge, so Cp reads slightly high.
+- wmargin raises VREF, which lifts the whole assisted low level (clamp and pull-down alike), and bisects for the highest VREF that still writes the far cell within the macro's own word-line pulse, at the production code. The range is -0.16 to +0.64 V in 8 steps, so the resolution is 3.1 mV. A write counts when Q is above QB by more than VDD/2 at 8 ns. The deck fails if the bisection never moves one of its bounds.
+- wcode runs the same bisection at every code on nominal devices at slow, and prints the smallest rise of the margin from one code to the next. It then writes the far cell at codes 0 to 3 with VREF at 0.232 V, the failing case of the first cut, and again with VREF at code 0's own margin on this circuit.
+- colnbl (signoff/wcol.toml) drives the drawn column alone at the top code, with every control line from a bench source through its driver's output resistance and a 100 ps edge, and the data lines loaded by the devices of the undrawn blocks that touch them.
 
 ## Undershoot
 
-All figures are from the schematic with 1.3 um units and the clamp gate emptied to VSS, nominal devices, `signoff sim` of the nbl bench.
+With the column extracted, nominal devices, `signoff run signoff/sram64x4.toml` (nbl bench):
 
-| Corner | top_far_mv | top_near_mv | min_step_mv | unselected_flips | end_mv | cp_ff | mid_min_mv |
+| Corner | top_far_mv | min_step_mv | unselected_flips | end_mv | cp_ff | mid_min_mv | nbl_after_mv |
 |---|---|---|---|---|---|---|---|
-| typical | 168.2 | 169.5 | 14.5 | 0 | 34.7 | 37.3 | 526.9 |
-| slow | 135.4 | 136.2 | 7.4 | 0 | 32.0 | 39.0 | 488.2 |
-| fast | 185.8 | 187.2 | 13.6 | 0 | 31.3 | 39.5 | 580.1 |
-| sf_cold | 135.6 | 136.6 | 8.6 | 0 | 32.6 | 40.4 | 483.4 |
-| fs_hot | 158.2 | 159.1 | 13.3 | 0 | 27.6 | 39.2 | 469.1 |
-| fast, -40 C | 198.5 | 200.5 | 16.2 | 0 | 42.8 | 37.4 | 568.4 |
-| fast, 125 C | 185.8 | 187.2 | 13.6 | 0 | 31.3 | 39.5 | 580.1 |
+| typical | 166.0 | 20.6 | 0 | 31.2 | 52.1 | 590.5 | 215.2 |
+| slow | 139.5 | 15.7 | 0 | 29.7 | 53.5 | 538.9 | 174.4 |
+| fast | 169.0 | 4.9 | 0 | 26.7 | 55.7 | 680.2 | 275.2 |
+| sf_cold | 138.9 | 14.3 | 0 | 30.6 | 50.8 | 546.6 | 192.6 |
+| fs_hot | 157.1 | 18.4 | 0 | 24.0 | 53.6 | 524.8 | 198.2 |
+| fast, -40 C | 189.3 | 15.1 | 0 | 35.9 | 51.9 | 651.4 | 263.6 |
 
-Far-end undershoot by code (far_mv_0 to far_mv_7, mV):
+Undershoot by code (far_mv_0 to far_mv_7, mV), same run:
 
 | Corner | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| typical | 15.5 | 30.0 | 53.0 | 76.0 | 99.3 | 122.2 | 145.2 | 168.2 |
-| slow | 18.1 | 25.5 | 44.2 | 62.8 | 80.2 | 98.7 | 117.0 | 135.4 |
-| fast | 19.5 | 33.1 | 59.9 | 86.4 | 112.7 | 138.2 | 162.9 | 185.8 |
-| sf_cold | 16.5 | 25.1 | 43.5 | 61.9 | 80.7 | 99.1 | 117.5 | 135.6 |
-| fs_hot | 14.7 | 28.0 | 50.0 | 71.9 | 94.2 | 115.8 | 137.3 | 158.2 |
+| typical | 10.7 | 31.3 | 53.7 | 76.6 | 100.0 | 121.4 | 144.2 | 166.0 |
+| slow | 10.3 | 32.7 | 52.2 | 70.3 | 86.0 | 103.2 | 121.8 | 139.5 |
+| fast | 13.3 | 18.2 | 41.5 | 65.1 | 94.0 | 118.9 | 144.1 | 169.0 |
+| sf_cold | 11.8 | 26.2 | 44.9 | 62.6 | 83.4 | 101.5 | 119.0 | 138.9 |
+| fs_hot | 10.0 | 28.3 | 50.0 | 71.0 | 94.5 | 115.4 | 136.9 | 157.1 |
 
-Every undershoot row holds at every point run: undershoot_top (at least 120 mV) by 15 mV at slow and sf_cold, undershoot_top_fast (at most 300 mV) by 99 mV, undershoot_monotonic by 6 mV at slow, and write_disturb with no flip. The smallest step is always the first one (code 0 to 1). The code-0 figure of 15 to 20 mV is the start of the word-line and select falling edges, which reach the bit line just before the end of the window. NBL rises by 1 to 11 mV as the clamp opens, before the plates fall.
+Every undershoot row holds: undershoot_top (at least 120 mV) by 19 mV at sf_cold and slow, undershoot_top_fast (at most 300 mV) by 111 mV, undershoot_monotonic by 3.9 mV at fast, where the reclamp keeps code 1 short, and write_disturb with no flip. The drawn column alone (colnbl) gives 140.7 to 173.0 mV.
 
-The far cell sees 51 to 92 mV less than NBL at the top code (slow, NBL -186 mV against -135 mV at FB4; fast, -278 against -186 mV), because the written cell drains the pulse through the mux while it is still rising.
+nbl_after_mv is the bank's plates rising when BOOST falls, against the closed clamp. The pull-down has let go by then, so the bump stays on NBL and does not reach the bit line.
 
-### Clamp gate
+### Bound on Cp
 
-In the first cut, the clamp-gate pull-down returned to NBL, so the gate's charge went into NBL once it floated. The same bench showed NBL rising by 46 to 60 mV before the plates fall, more than the 26 mV of one unit at slow. Codes 1 and 2 then gave no undershoot at the far cell, and min_step_mv was -1.6 to -2.7 mV at every corner but typical. With Cp at 32.5 to 34.5 fF, top_far_mv was 94.7 mV at slow and 95.2 mV at sf_cold. A copy with that pull-down returned to VSS (the units still 1.15 um) gave 121.5 mV at slow and a smallest step of 4.4 mV (sf_cold). The gate is now emptied to VSS while NBL is still clamped and handed to NBL two gates later, and the units are 1.3 um.
+The drawn column puts about 53.5 fF on the pulled-down node at slow, against about 33 fF for the schematic without wiring. Capacitance added to the written bit line in a copy of the nbl deck at slow, code 7, gave 139.5 mV (+0 fF), 129.1 mV (+8 fF), 119.8 mV (+16 fF) and 114.7 mV (+20 fF), so undershoot_top at slow holds while Cp stays under about 69 fF, about 15 fF above the drawn column. The unit was raised from 1.3 to 1.5 um for that margin, after the column's wires had been extracted with 1.4 um units (129.6 mV at slow). The units cost 14 MIMs of 2.25 um2. The bound at fast is far away: 189.3 mV at -40 C against 300 mV.
 
 ## Write margin
 
-The margin at slow with the production code (2), from the wmargin bench with 30 fixed-seed samples on the present schematic, in the full sign-off run:
+The margin at slow with the production code (5), from the wmargin bench with 30 fixed-seed samples, column extracted, in the same sign-off run:
 
 | Figure | Value (mV) |
 |---|---|
-| Nominal | 240.0 |
-| Mean | 240.5 |
-| Sigma | 12.1 |
-| Mean less 3 sigma | 204.2 |
+| Mean | 281.3 |
+| Sigma | 12.5 |
+| Mean less 3 sigma | 243.2 |
 
-The locked minimum is 50 mV. An earlier 30-sample run on the first-cut schematic (clamp gate returning to NBL, 1.15 um units, code 5) gave a mean of 278.8 mV and a sigma of 18.4 mV.
-
-At slow with nominal devices and VREF at VSS, the far cell has flipped about 0.5 ns before BOOST rises, so the assist plays no part in that write. It matters only once VREF is high enough to slow the write past the start of the boost.
+The locked minimum is 50 mV. At slow with nominal devices and VREF at VSS, the far cell flips before BOOST rises, so the assist plays no part in that write. It matters only once VREF is high enough to slow the write past the start of the boost, which is what the margin measures.
 
 ## Trim code
 
-Margin by code at slow (wmargin with the code forced, nominal devices, present schematic). The 3-sigma column subtracts 3 times the sigma of the first-cut 30-sample run (18.4 mV, the larger of the two) from each nominal value.
+Margin by code at slow (wcode bench, nominal devices, column extracted, same run):
 
-| Code | Nominal (mV) | Nominal less 3 sigma (mV) |
-|---|---|---|
-| 0 | 236.9 | 181.7 |
-| 1 | 227.5 | 172.3 |
-| 2 | 240.0 | 184.8 |
-| 3 | 252.5 | 197.3 |
-| 4 | 261.9 | 206.7 |
-| 5 | 274.4 | 219.2 |
-| 6 | 283.8 | 228.6 |
-| 7 | 293.1 | 237.9 |
+| Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| Margin (mV) | 227.5 | 236.9 | 249.4 | 261.9 | 271.3 | 283.8 | 293.1 | 302.5 |
 
-The cell writes with no assist at every corner (see Bit cell, Trim code), so code 0 passes, and it does so with a wide margin. Its estimate of 181.7 mV is far above 50 mV less the smallest measured step (7.4 mV of far-end undershoot at slow). Every pair of adjacent codes holds 50 mV, codes 0 and 1 included.
+Every code writes at least as well as the one below it, by 9.4 mV at the least (own row margin_by_code). The first cut had code 1 9.4 mV below code 0.
 
-The first passing code is 0, so one guard step gives code 1 and two give code 2. Code 1 has the lowest margin of all codes, 9 mV below code 0. The likely cause is that once the clamp opens, the write current that it sank at code 0 charges the floating NBL, and one unit does not make up for that. With two guard steps, code 2 is the first code at or above code 0's margin, so the production code is 2.
+The guard step is G codes, the fewest that add at least 50 mV of margin at slow from every code where they fit. Four codes add 43.8 mV from code 0, so G is five: from codes 0, 1 and 2 they add 56.3, 56.2 and 53.1 mV. The first code that writes at slow is 0, because the cell writes with no assist at every corner (doc/bitcell.md), so the production code in benches/trim_code.inc is 0 + 5 = 5. A first pass at 3 or above leaves no room for a full guard step below code 7; the controller flags that case.
+
+The failing case of the first cut, VREF at 0.232 V at slow, writes at codes 1, 2 and 3 and not at code 0 on the drawn column, because code 0's own margin there is 227.5 mV. That row (code_one_case) stands unmet in signoff/pending with this figure. At code 0's own margin, 227.5 mV, all four codes write (own row code_zero_level).
