@@ -21,8 +21,8 @@ MPSF S3 CK S1 VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0
 
 * ACCESS TIMING
 * ACTD follows ACT by one sdelay and times SAE and BOOST; DONE follows ACTD by another and
-* ends the access. ACTE trails ACTD by twelve stages and holds PREB off until the write driver's
-* pull-down has let go, which is four stages after WE at slow and takes about 0.2 ns.
+* ends the access. ACTE trails ACTD by twelve stages, so PREB falls about 0.3 ns after the write
+* driver's pull-down has let go at slow.
 XTA ACT ACTD VDD VSS sdelay
 XTB ACTD DONE VDD VSS sdelay
 XDB DONE DONEB VDD VSS inv

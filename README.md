@@ -125,6 +125,33 @@ was met at every crossing (doc/crossings.md).
 | tests/faults/latch_enable_from_act.patch: the latch enable taken from ACT instead of the CLK pin | sram64x4 | hold_time (0.64 ns at slow) | yes |
 | tests/faults/jog_missing_via.patch: the lower Via2 of each Metal3 step left out of layout/wcol.py | wcol | LVS | yes |
 
+### CPU time at typical
+
+One thread a run, user CPU time at typical on the 8-core development machine, from
+`make benchmark`, which runs each bench once at typical with `signoff sim` (where a row also sweeps
+temperature, that sweep runs too, and the benches with only mismatch rows run two samples). The
+colnbl bench and the rule scripts of signoff/wcol.toml take about 5 s in all. The pattern bench
+takes more than the 15 minutes a corner that was planned, and doc/run_time.md says what dominates
+and what would shorten it.
+
+| Bench | Runs at typical | CPU time | Per run |
+|---|---|---|---|
+| pattern | 1 | 21.3 min | 21.3 min |
+| wcode | 1 (eight bisections and eight single writes) | 545 s | 545 s |
+| decode | 1 | 279 s | 279 s |
+| nbl | 3 (27, -40 and 125 C) | 184 s | about 61 s |
+| power | 1 | 169 s | 169 s |
+| wmargin | 2 samples | 132 s | about 66 s |
+| access | 3 (27, -40 and 125 C) | 99 s | about 33 s |
+| saoffset | 1 | 14 s | 14 s |
+| hold | 1 | 13 s | 13 s |
+| leakage | 1 | 8 s | 8 s |
+| rsnm | 2 samples | 2 s | about 1 s |
+
+`.ci/run` on a clean clone of this revision, with ../shared beside it and an empty HOME, took 35.9
+minutes of wall time on 8 cores and 212 minutes of user CPU, and ended with SIGNOFF OPEN for
+sram64x4 (only the rows in signoff/pending failing) and SIGNOFF PASS for wcol.
+
 ## Timing
 
 Each access is self-timed from the rising edge of CLK. The input latches close one gate after the
