@@ -199,8 +199,9 @@ circuit as it stands now.
      - The clamp closes again seven stages after BOOST, about 0.3 ns after the plate edge, so a
        cell that has not flipped can charge the floating NBL only while the pulse lasts (see R25).
      - own rows margin_by_code (wcode bench, smallest rise of the margin from one code to the
-       next, at least 0 mV) and code_one_case (codes 0 to 3 at 0.232 V, all four must write),
-       both at slow
+       next, at least 0 mV, 9.4 mV), code_one_case (codes 0 to 3 at 0.232 V; 3 of 4, since code
+       0's own margin on the drawn column is 227.5 mV, so it stands unmet in signoff/pending) and
+       code_zero_level (codes 0 to 3 at code 0's own margin, 4 of 4), all at slow
    * - R19
      - A guard of two codes adds about 22 mV of margin, not 50 mV.
      - serious
