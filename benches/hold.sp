@@ -16,11 +16,11 @@ VLOW low 0 0
 RWEN low wen 200
 
 * CONTROL AND ONE LATCH
-* LOPEN carries the other eleven latches and its wire.
+* LOPEN carries ten more latches at 1.7 fF each and its 8 fF wire.
 XC clk cen wen preb wlen csen we boost sae lopen vdd 0 ctrl
 XL lopen d q vdd 0 inlatch
 XLOAD lopen dl ql vdd 0 inlatch
-CLOPEN lopen 0 27f
+CLOPEN lopen 0 25f
 CQ q 0 5f
 CQL ql 0 5f
 CD d 0 2f

@@ -218,8 +218,8 @@ circuit as it stands now.
      - The latches closed 0.46 to 0.71 ns after CLK, so the next cycle's inputs from a flip-flop
        on the same clock could be taken into the running access.
      - serious
-     - The latches close from the CLK pin through one NOR gate. The hold time is 0.020 ns at
-       slow and 0.030 ns at fast (schematic), and every bench moves its inputs 0.1 ns after the
+     - The latches close from the CLK pin through one NOR gate. The hold time is 0.018 ns at
+       slow and 0.027 ns at fast (schematic), and every bench moves its inputs 0.1 ns after the
        rising edge.
      - own row hold_time (hold bench, slow and fast, at most 0.1 ns); pattern, access and power
        with inputs moving 0.1 ns after the edge; the fault latch_enable_from_act (0.64 ns at

@@ -93,7 +93,7 @@ Our own rows:
 | read_split_slow_hot | at least 200 mV | 999.4 mV | access | slow, 125 C |
 | decode_onehot | 0 lines | 0 | decode | typical, slow |
 | decode_addresses | 64 | 64 | decode | typical, slow |
-| hold_time | at most 0.1 ns | 0.020 (slow), 0.030 ns (fast) | hold | slow, fast |
+| hold_time | at most 0.1 ns | 0.018 (slow), 0.027 ns (fast) | hold | slow, fast |
 | margin_by_code | at least 0 mV | 9.4 mV | wcode | slow |
 | code_one_case | 4 codes | 3 (code 0 misses at 0.232 V) | wcode | slow, unmet, in signoff/pending |
 | code_zero_level | 4 codes | 4 | wcode | slow |
@@ -155,8 +155,8 @@ sram64x4 (only the rows in signoff/pending failing) and SIGNOFF PASS for wcol.
 ## Timing
 
 Each access is self-timed from the rising edge of CLK. The input latches close one gate after the
-CLK pin, so an input may move 0.1 ns after the edge: the hold time is 0.020 ns at slow and
-0.030 ns at fast (hold bench, schematic). The latches open again once CLK is low and the access is
+CLK pin, so an input may move 0.1 ns after the edge: the hold time is 0.018 ns at slow and
+0.027 ns at fast (hold bench, schematic). The latches open again once CLK is low and the access is
 over. At slow in a write the word line rises about 1.1 ns after CLK and falls about 3.8 ns after
 it, and precharge returns about 5.5 ns after it (nbl deck, schematic). Precharge is timed by the
 access alone, so the clock's duty cycle moves no internal edge. The benches clock at 10 or 20 ns

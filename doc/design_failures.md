@@ -89,5 +89,5 @@ simulation of the schematic unless it says otherwise.
 - Cause: LOPEN was the busy NOR of ACT and the delayed tail.
 - Fix: LOPEN is a NOR of the CLK pin and BUSY, so the latches close one gate after the pin and
   open once CLK is low and the access is over. Precharge keeps its own NOR of ACT and ACTE, so the
-  clock's duty cycle moves no precharge edge. The hold time is 0.020 ns at slow and 0.030 ns at
+  clock's duty cycle moves no precharge edge. The hold time is 0.018 ns at slow and 0.027 ns at
   fast (hold bench, schematic).
