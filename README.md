@@ -148,8 +148,8 @@ and what would shorten it.
 | leakage | 1 | 8 s | 8 s |
 | rsnm | 2 samples | 2 s | about 1 s |
 
-`.ci/run` on a clean clone of this revision, with ../shared beside it and an empty HOME, took 35.9
-minutes of wall time on 8 cores and 212 minutes of user CPU, and ended with SIGNOFF OPEN for
+`.ci/run` on a clean clone of this revision, with ../shared beside it and an empty HOME, took 34.0
+minutes of wall time on 8 cores and 222 minutes of user CPU, and ended with SIGNOFF OPEN for
 sram64x4 (only the rows in signoff/pending failing) and SIGNOFF PASS for wcol.
 
 ## Timing
