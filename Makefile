@@ -5,7 +5,7 @@ PYTHON ?= python3
 export PDK_ROOT ?= /opt/pdk
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: pattern test unit signoff generated gds png corners crossings writetrip benchmark clean
+.PHONY: pattern test unit signoff generated gds png plots corners crossings writetrip benchmark clean
 
 # MAIN JOB
 pattern: generated
@@ -30,6 +30,14 @@ gds:
 
 png: gds
 	$(LAYOUT_PYTHON) layout/png.py build/gds/wcol.gds doc/wcol_layout.png
+
+# DATASHEET PLOTS
+# From the last sign-off run of sram64x4.toml; matplotlib lives in a venv under build/.
+PLOT_SPEC ?= build/signoff/sram64x4/spec
+plots: png
+	[ -x build/plotenv/bin/python ] || $(PYTHON) -m venv build/plotenv
+	build/plotenv/bin/python -c "import matplotlib" 2>/dev/null || build/plotenv/bin/pip install --quiet matplotlib
+	build/plotenv/bin/python doc/plots.py $(PLOT_SPEC) doc/plots
 
 signoff:
 	@status=0; for config in $(RUNS); do \

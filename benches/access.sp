@@ -86,11 +86,11 @@ while polarity ge 0
   let saetime = $saetext
   let split = $splittext
   if $qtext = 0
-    echo "error: Q did not go from the opposite value to $&polarity"
+    echo "read miss: Q did not go from the opposite value to $&polarity"
     let errors = errors + 1
   end
   if $celltext = 0
-    echo "error: rows 14 and 15 did not hold their values through the reads of $&polarity"
+    echo "read miss: rows 14 and 15 did not hold their values through the reads of $&polarity"
     let errors = errors + 1
   end
   if polarity = 1

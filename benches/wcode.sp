@@ -1,4 +1,4 @@
-Write margin of the far cell at every trim code, and the failing case of code 1 at 0.232 V
+Codes 0 to 3 writing the far cell at 0.232 V, where code 1 once failed, and at the margin of code 0
 .include $ROOT/spice/colcore.sp
 .include $ROOT/spice/wcol.sp
 .option method=gear reltol=1e-4 klu
@@ -27,59 +27,41 @@ set num_threads=1
 save v(vdd) v(xw.xc_x15_q) v(xw.xc_x15_qb)
 set tend = 8n
 set steps = 8
-set minstep = 1e6
 
-* MARGIN BY CODE
-* The same bisection as the wmargin bench, on nominal devices, once for each code.
-foreach code 0 1 2 3 4 5 6 7
-  let bit2 = floor($code/4)
-  let bit1 = floor($code/2) - 2*floor($code/4)
-  let bit0 = $code - 2*floor($code/2)
-  set bit2 = "$&bit2"
-  set bit1 = "$&bit1"
-  set bit0 = "$&bit0"
-  alterparam trim2 = $bit2
-  alterparam trim1 = $bit1
-  alterparam trim0 = $bit0
-  set low = -0.16
-  set high = 0.64
-  repeat $steps
-    let middle = ($low + $high)/2
-    set middle = "$&middle"
-    alterparam vref = $middle
-    reset
-    tran 100p $tend 0 2n
-    meas tran supply find v(vdd) at=$tend
-    meas tran q_end find v(xw.xc_x15_q) at=$tend
-    meas tran qb_end find v(xw.xc_x15_qb) at=$tend
-    if q_end - qb_end gt supply/2
-      set low = $middle
-    else
-      set high = $middle
-    end
+* MARGIN OF CODE 0
+* The same bisection as the wmargin bench, on nominal devices. The margin of every code is the
+* trim bench's.
+alterparam trim2 = 0
+alterparam trim1 = 0
+alterparam trim0 = 0
+set low = -0.16
+set high = 0.64
+repeat $steps
+  let middle = ($low + $high)/2
+  set middle = "$&middle"
+  alterparam vref = $middle
+  reset
+  tran 100p $tend 0 2n
+  meas tran supply find v(vdd) at=$tend
+  meas tran q_end find v(xw.xc_x15_q) at=$tend
+  meas tran qb_end find v(xw.xc_x15_qb) at=$tend
+  if q_end - qb_end gt supply/2
+    set low = $middle
+  else
+    set high = $middle
   end
-  if $low = -0.16
-    echo "error: the far cell was not written at any VREF at code $code"
-    quit 1
-  end
-  if $high = 0.64
-    echo "error: the far cell was written at every VREF at code $code"
-    quit 1
-  end
-  let margin = 1000*$low
-  echo "margin_mv_$code = $&margin"
-  if $code = 0
-    set code0_low = $low
-  end
-  if $code gt 0
-    let step = margin - $previous
-    if step lt $minstep
-      set minstep = "$&step"
-    end
-  end
-  set previous = "$&margin"
 end
-echo "margin_step_mv = $minstep"
+if $low = -0.16
+  echo "error: the far cell was not written at any VREF at code 0"
+  quit 1
+end
+if $high = 0.64
+  echo "error: the far cell was written at every VREF at code 0"
+  quit 1
+end
+let margin = 1000*$low
+echo "margin_mv_0 = $&margin"
+set code0_low = $low
 
 * FAILING CASE OF CODE 1
 * VREF at 0.232 V lay between the margins of codes 1 and 0 of the first cut, whose NBL floated to

@@ -28,14 +28,17 @@ Findings of the first review
    * - R2
      - One guard step (about 27 mV at slow) cannot carry a just-passing code to 50 mV of margin.
      - serious
-     - The cell writes without assist at every corner (doc/bitcell.md), so the margin at the
-       production code is several times 50 mV. The model's write rule is not built yet.
-     - write_margin (wmargin bench); model and ctrl bench not yet
+     - The model passes a code when the cell at mean less 3 sigma flips, with the measured margin
+       of that code, and the guard step is G codes that add at least 50 mV (see R26).
+     - write_margin (wmargin bench), trim_code and the own rows pick_margin and
+       stressed_pick_margin (trim bench)
    * - R3
      - The trim bench could not see sigma, because rows without samples load nominal models.
      - serious
-     - The trim bench will run its own 30 fixed-seed samples with the wmargin seeds.
-     - not yet (trim bench)
+     - The trim bench runs its own 30 fixed-seed samples of the far cell's write at code 0, on the
+       kit's mismatch sections with the wmargin seeds, and prints the sigma it used (17.4 mV at
+       code 0, against wmargin's 12.5 mV at code 5).
+     - trim_code (trim bench, slow)
    * - R4
      - A physical checkerboard with column = row mod 4 makes every word 0000 or 1111, and Q holds
        between reads, so a dead SAE still passes 120 of 128 bits.
@@ -43,17 +46,20 @@ Findings of the first review
      - 0101 on even rows and 1010 on odd rows, cells preset to the inverse of the first write,
        Q preset to the inverse of the first read, the inverse read from row 15 down, each bit
        judged at the end of its own read cycle.
-     - function_typical, function_corners; the planted SAE fault is not yet built
+     - function_typical, function_corners; the planted fault sae_from_act (SAE from ACT) must
+       fail read_split on the access bench, whose corners are short
    * - R5
      - The model's access time used the bit-line capacitance alone and counted the word-line delay.
      - serious
-     - The model will take its read time from the ctrl, sdelay, rowdec and sa block delays.
-     - not yet (model_access)
+     - The model takes its read time from the ctrl, sdelay, rowdec and sa block delays on the
+       access bench's edges, and the split decides only data or X.
+     - model_access (model bench, all five corners)
    * - R6
      - The smallest MIM broke MIM.f and TM1.a.
      - serious
-     - Units of 1.15 um MIMs, TopMetal1 widened to 1.64 um when drawn.
-     - not yet (DRC of the drawn wcol)
+     - Units of 1.15 um MIMs, TopMetal1 widened to 1.64 um when drawn (the drawn units are 1.5 um,
+       R22).
+     - DRC of the drawn wcol (signoff/wcol.toml)
    * - R7
      - The ballast bank overshot at fast, and series midpoints had no DC path.
      - serious
@@ -63,8 +69,9 @@ Findings of the first review
    * - R8
      - The controller wrapped from code 7 to code 0.
      - serious
-     - The controller will saturate at 7 and flag a missing guard step or no pass.
-     - not yet (ctrl bench)
+     - The controller saturates at 7 and flags a missing guard step or no pass.
+     - controller_bench (cases with first pass at 0, 7 - G, 8 - G, 7 and none); the planted
+       fault guard_not_added
    * - R9
      - The off pull-down and the clamp turn on when NBL goes below VSS with their gates at VSS.
      - serious
@@ -140,9 +147,9 @@ the shortest run that shows it, where the part exists.
      - serious
      - The cell writes without assist, so code 0 holds about 250 mV at slow and every pair of
        adjacent codes holds 50 mV (wmargin bench). The production code is the first pass plus a
-       guard of two codes (code 2). The model's write check will pass a code when the cell at
-       mean less 3 sigma flips, as silicon does.
-     - write_margin; the model and trim bench are not yet built
+       guard step (R26). The model's write check passes a code when the cell at mean less 3 sigma
+       flips, as silicon does.
+     - write_margin, trim_code, pick_margin (trim bench)
    * - S2
      - Series midpoints held by an NMOS to VSS fall to -0.6 to -0.8 V in the boost and forward-bias
        its junction next to the cells.
@@ -161,9 +168,10 @@ the shortest run that shows it, where the part exists.
      - A trim test that writes the checkerboard and its inverse can pass a code without flipping a
        cell that is hard to write in one direction when the macro already holds the checkerboard.
      - serious
-     - The controller will write and read the inverse, the checkerboard and the inverse again at
-       each code, and its bench gets a cell that is harder to write one way, preloaded.
-     - not yet (controller)
+     - The controller writes and reads the inverse, the checkerboard and the inverse again at each
+       code, and its bench has a cell that is 35 mV harder to write to 1, with the checkerboard
+       preloaded.
+     - controller_bench (case weak_cell)
    * - S5
      - The Cp window of 28 to 55 fF ignored the loss at the far cell, so a drawn column of 45 fF
        would miss 120 mV at slow.
@@ -172,8 +180,8 @@ the shortest run that shows it, where the part exists.
        gate charge. The gate charge now goes to VSS and the units are 1.3 um MIMs, so the far cell
        sees 135 mV at slow with Cp near 33 fF. Cp stays in the nbl bench's output, and the drawn
        column must keep it where undershoot_top still holds at slow.
-     - undershoot_top, undershoot_top_fast, cp_ff of the nbl bench; the drawn column is not yet
-       built
+     - undershoot_top, undershoot_top_fast, cp_ff of the nbl bench, with the drawn column
+       extracted
 
 Findings on the first cut
 -------------------------
@@ -211,19 +219,22 @@ circuit as it stands now.
      - With VREF at VSS the far cell flips before BOOST rises, so no row sees the assist decide
        anything, and a controller that never steps would still pass trim_code.
      - serious
-     - The wcode bench runs every code with VREF raised until the write fails, so the assist
-       decides the write margin there. The stressed pick of the trim bench is not built yet.
-     - margin_by_code, code_one_case; the trim bench's stressed rows are not yet built
+     - The trim bench repeats the pick with VREF raised halfway between the 3-sigma levels of
+       codes 1 and 2 (or 0 and 1, the wider gap), and checks on nominal transistors with VREF a
+       further 3 sigma up that the first code that writes is the model's first pass.
+     - own rows stressed_first_pass, stressed_agreement, stressed_check_distance and
+       stressed_pick_margin (trim bench, slow)
    * - R21
      - The latches closed 0.46 to 0.71 ns after CLK, so the next cycle's inputs from a flip-flop
        on the same clock could be taken into the running access.
      - serious
-     - The latches close from the CLK pin through one NOR gate. The hold time is 0.018 ns at
-       slow and 0.027 ns at fast (schematic), and every bench moves its inputs 0.1 ns after the
-       rising edge.
-     - own row hold_time (hold bench, slow and fast, at most 0.1 ns); pattern, access and power
-       with inputs moving 0.1 ns after the edge; the fault latch_enable_from_act (0.64 ns at
-       slow) must fail hold_time
+     - The latches close from the CLK pin through one NOR gate. A falling input is held 0.018 ns
+       at slow (hold bench), a rising one 0.090 ns, because the latch's PMOS closes one inverter
+       after its NMOS (timing bench, doc/design_failures.md). Every bench moves its inputs 0.1 ns
+       after the rising edge, and the controller's flow is constrained with 0.090 ns.
+     - own rows hold_time (hold bench) and timing_hold_cen, _wen, _a, _d (timing bench), slow
+       and fast, at most 0.1 ns; the fault latch_enable_from_act (0.64 ns at slow) must fail
+       hold_time
    * - R22
      - Extraction could add only about 8.5 fF to the written bit line before undershoot_top
        failed at slow.
@@ -261,14 +272,15 @@ circuit as it stands now.
      - The guard step must add 50 mV of margin at slow, which two codes did not.
      - serious
      - The guard step is G codes, the fewest that add at least 50 mV of write margin at slow from
-       every code where it fits, from the margin by code of the wcode bench. See
-       doc/write_assist.md for G and the production code.
-     - margin_by_code; trim_code and the controller bench are not yet built
+       every code where it fits, from the margin by code that the trim bench measures. The
+       controller adds G, saturates at 7 and flags no full guard and no pass.
+     - margin_by_code, trim_code, controller_bench
    * - R27
      - The model's credit per code did not match the transistors.
      - serious
-     - The model will take the measured write margin of each code.
-     - not yet (model and trim bench)
+     - The model takes the measured nominal write margin of each code at that VDD, and the
+       stressed VREF comes from the trim bench's own 3-sigma figure.
+     - stressed_first_pass, stressed_agreement, stressed_check_distance (trim bench)
    * - R28
      - Closing the latches from the clock could still leave 0.2 ns of hold time, and tied
        precharge to CLK falling.
@@ -283,6 +295,7 @@ circuit as it stands now.
      - col is split into colcore, which LVS compares and which holds no estimated load, and col,
        the wrapper with the bit-line load for the twelve undrawn columns. The write-margin,
        undershoot, margin-by-code and access benches run one write column with its read path
-       (benches/wcolumn.inc) instead of a whole slice. The circuit fault aims at the short hold
-       bench.
+       (benches/wcolumn.inc) instead of a whole slice. The circuit faults aim at the short hold
+       and access benches, the trim bench's samples and margins run on that one column, and the
+       margin by code moved from the wcode bench to the trim bench so it is simulated once.
      - the README's CPU times and CI wall time

@@ -1,0 +1,199 @@
+#!/usr/bin/env python3
+import os
+import re
+import statistics
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from model import BenchError, Runner, characterise, figures, parameter_text
+
+ROOT = Path(__file__).resolve().parent.parent
+DECK = ROOT / "benches" / "trim_write.sp"
+CODES = range(8)
+SAMPLES = 30                 # the wmargin bench's seeds, 1 to 30
+WORKERS = 4                  # ngspice runs at once, one thread each
+GUARD_MV = 50.0              # write margin that the guard step must add
+NOMINAL_WINDOW = (-0.16, 0.64)
+NOMINAL_STEPS = 8            # 3.125 mV, as the wmargin bench
+SAMPLE_HALF_WINDOW = 0.1     # about the nominal flip level of the sigma code
+SAMPLE_STEPS = 6             # 3.125 mV
+SIGMA_CODE = 0               # the first code that the controller tries
+MISMATCH_LIBS = ("cornerMOSlv.lib", "cornerMOShv.lib", "cornerRES.lib", "cornerCAP.lib", "cornerHBT.lib")
+
+
+# MISMATCH HEADER
+def mismatch_header(header, seed):
+    """The corner header with the kit's mismatch sections and its own seed."""
+    lines, switched = [], set()
+    for line in header.splitlines():
+        fields = line.split()
+        if len(fields) == 3 and fields[0].lower() == ".lib" and Path(fields[1]).name in MISMATCH_LIBS:
+            if fields[2].endswith("_mismatch"):
+                raise BenchError(f"header already holds mismatch sections: {line!r}")
+            line = f"{fields[0]} {fields[1]} {fields[2]}_mismatch"
+            switched.add(Path(fields[1]).name)
+        elif fields and fields[0].lower() == ".option" and any(f.startswith("seed=") for f in fields[1:]):
+            continue
+        lines.append(line)
+    missing = [name for name in MISMATCH_LIBS if name not in switched]
+    if missing:
+        raise BenchError(f"header has no corner section of {', '.join(missing)}")
+    lines.append(f".option seed={seed}")
+    return "\n".join(lines) + "\n"
+
+
+# TRIM ARITHMETIC
+def guard_step(margins):
+    """Fewest codes G that add GUARD_MV of write margin from every code where they fit."""
+    for step in range(1, len(margins)):
+        if all(margins[code + step] - margins[code] >= GUARD_MV for code in range(len(margins) - step)):
+            return step
+    raise BenchError("no guard step adds the margin anywhere in the code range")
+
+
+def sigma(levels):
+    """Sample standard deviation of the flip levels."""
+    if len(levels) != SAMPLES:
+        raise BenchError(f"{len(levels)} samples, expected {SAMPLES}")
+    return statistics.stdev(levels)
+
+
+def model_first_pass(margins, spread, vref):
+    """First code whose mean less 3 sigma cell flips at vref, or None."""
+    for code, margin in enumerate(margins):
+        if margin - 3 * spread > vref:
+            return code
+    return None
+
+
+def stressed_reference(margins, spread):
+    """A write reference that puts the model's first pass at code 1 or 2.
+
+    It lies halfway between the 3-sigma levels of the neighbouring codes, at the wider of the two
+    gaps, so that the transistors' check at a further 3 sigma sits as far from both margins as it
+    can."""
+    lower = max((0, 1), key=lambda code: margins[code + 1] - margins[code])
+    vref = (margins[lower] + margins[lower + 1]) / 2 - 3 * spread
+    return vref, lower + 1
+
+
+# PICK ON THE MODEL
+def production_code(path):
+    """The trim code that the benches run, from the .param line of benches/trim_code.inc."""
+    found = re.findall(r"^\.param\s+trim_code\s*=\s*(\d+)\s*$", Path(path).read_text(), re.M)
+    if len(found) != 1:
+        raise BenchError(f"expected one '.param trim_code=N' line in {path}, found {len(found)}")
+    return int(found[0])
+
+
+def write_text(margins, spread, vdd, vref):
+    lines = [f"# trim bench: far-cell write at {vdd:g} V, nominal margins and sigma of {SAMPLES} samples at code {SIGMA_CODE}",
+             f"write_sigma_mv {spread:.4g}", f"vref_mv {vref:.4g}"]
+    lines += [f"write_margin_mv {vdd:g} {code} {margin:.4g}" for code, margin in enumerate(margins)]
+    return "\n".join(lines) + "\n"
+
+
+PICK = ("picked_code", "first_pass", "no_guard", "no_pass")
+
+
+def pick(folder, parameters, guard):
+    """The controller's pick on the model in Icarus."""
+    folder.mkdir(parents=True, exist_ok=True)
+    simulation = folder / "trim_top.vvp"
+    sources = [ROOT / "rtl" / "trimctl.sv", ROOT / "model" / "sram64x4_model.sv", ROOT / "benches" / "trim_top.sv"]
+    built = subprocess.run(["iverilog", "-g2012", "-s", "trim_top", "-P", f"trim_top.G={guard}", "-o", str(simulation)]
+                           + [str(source) for source in sources], capture_output=True, text=True)
+    (folder / "compile.log").write_text(built.stdout + built.stderr)
+    if built.returncode != 0:
+        raise BenchError(f"iverilog failed in {folder}")
+    result = subprocess.run(["vvp", "-n", str(simulation), f"+sram64x4_params={parameters}"],
+                            cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / "run.log").write_text(log)
+    if result.returncode != 0 or "FATAL" in log:
+        raise BenchError(f"vvp failed in {folder}")
+    found = figures(log, PICK)
+    return {name: int(found[name]) for name in PICK}
+
+
+def main():
+    try:
+        header_file = Path(os.environ["SIGNOFF_HEADER"])
+        netlist_file = Path(os.environ["SIGNOFF_NETLIST"])
+        work = Path(os.environ["SIGNOFF_DIR"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        corner = os.environ["SIGNOFF_CORNER"]
+    except KeyError as missing:
+        raise BenchError(f"{missing} is not set")
+    header = header_file.read_text()
+    runner = Runner(work, header_file, netlist_file)
+    pool = ThreadPoolExecutor(WORKERS)
+
+    # NOMINAL FLIP LEVEL OF EVERY CODE
+    def nominal(code):
+        settings = {"mode": 1, "code": code, "low": NOMINAL_WINDOW[0], "high": NOMINAL_WINDOW[1],
+                    "steps": NOMINAL_STEPS}
+        return runner.ngspice(f"code_{code}", DECK, ("flip_level_mv",), settings=settings)["flip_level_mv"]
+    margins = list(pool.map(nominal, CODES))
+
+    # MISMATCH
+    centre = margins[SIGMA_CODE] / 1000
+
+    def sample(seed):
+        settings = {"mode": 1, "code": SIGMA_CODE, "low": round(centre - SAMPLE_HALF_WINDOW, 6),
+                    "high": round(centre + SAMPLE_HALF_WINDOW, 6), "steps": SAMPLE_STEPS}
+        return runner.ngspice(f"sample_{seed}", DECK, ("flip_level_mv",), settings=settings,
+                              header=mismatch_header(header, seed))["flip_level_mv"]
+    sampled = pool.map(sample, range(1, SAMPLES + 1))
+    values, _ = characterise(runner, ROOT / "benches" / "timing.sp")
+    levels = list(sampled)
+    spread = sigma(levels)
+    guard = guard_step(margins)
+
+    # PICKS ON THE MODEL
+    vref_stressed, _ = stressed_reference(margins, spread)
+    picks = {}
+    for name, vref in (("production", 0.0), ("stressed", vref_stressed)):
+        parameters = work / f"{name}.params"
+        parameters.write_text(parameter_text(values, corner) + write_text(margins, spread, vdd, vref))
+        picks[name] = pick(work / f"icarus_{name}", parameters, guard)
+    model_stressed = picks["stressed"]["first_pass"]
+
+    # STRESSED CHECK ON THE TRANSISTORS
+    check_level = (vref_stressed + 3 * spread) / 1000
+    first_write = int(runner.ngspice("stressed", DECK, ("first_write_code",),
+                                     settings={"mode": 2, "level": round(check_level, 6)})["first_write_code"])
+    pool.shutdown()
+
+    step_mv = (NOMINAL_WINDOW[1] - NOMINAL_WINDOW[0]) * 1000 / 2 ** NOMINAL_STEPS
+    distance = min(abs(check_level * 1000 - margin) for margin in margins) / step_mv
+    production = picks["production"]["picked_code"]
+    stressed = picks["stressed"]["picked_code"]
+    for code, margin in enumerate(margins):
+        print(f"margin_mv_{code} = {margin:.2f}")
+    print(f"margin_step_mv = {min(b - a for a, b in zip(margins, margins[1:])):.2f}")
+    print(f"sigma_mv = {spread:.2f}")
+    print(f"sigma_mean_mv = {statistics.mean(levels):.2f}")
+    print(f"guard_codes = {guard}")
+    print(f"first_pass = {picks['production']['first_pass']}")
+    print(f"picked_code = {production}")
+    print(f"code_offset = {abs(production - production_code(ROOT / 'benches' / 'trim_code.inc'))}")
+    print(f"pick_margin_mv = {margins[production] - 3 * spread:.2f}")
+    print(f"stressed_vref_mv = {vref_stressed:.2f}")
+    print(f"stressed_first_pass = {model_stressed}")
+    print(f"stressed_picked_code = {stressed}")
+    print(f"stressed_no_guard = {picks['stressed']['no_guard']}")
+    print(f"stressed_first_write = {first_write}")
+    print(f"stressed_code_difference = {abs(first_write - model_stressed)}")
+    print(f"stressed_check_steps = {distance:.2f}")
+    print(f"stressed_pick_margin_mv = {margins[stressed] - 3 * spread - vref_stressed:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, OSError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -9,8 +9,10 @@ margin back at low supply and cold.
 Every block is hand-written SPICE in spice/. The write column of data bit 0 (its precharge, 16
 cells, mux leg, write driver and boost bank) is drawn by a klayout.db script, DRC and LVS clean
 with the kit's KLayout decks, and every bench that holds it simulates it extracted. The macro
-writes and reads its checkerboard at all five corners that way. The real-number model, the trim
-controller and the timing characterization are not built yet.
+writes and reads its checkerboard at all five corners that way. A real-number SystemVerilog model
+(model/sram64x4_model.sv) takes its parameters from block runs at each corner, and a trim
+controller in SystemVerilog (rtl/trimctl.sv), routed through the kit's OpenROAD flow, picks the
+production trim code on the model. doc/datasheet.md is the datasheet.
 
 ## Block diagram
 
@@ -53,7 +55,7 @@ about 2,070 um2.
 Every figure below comes from `signoff run` on the two configurations, as `make test` makes it,
 with the production trim code 5. In signoff/sram64x4.toml (kind models) the write column is
 drawn and extracted (capacitance only) in every bench that holds it: pattern, nbl, wmargin,
-wcode, access and power, while the rest of the macro is its schematic; signoff prints those rows
+wcode, access, power, timing, model and trim, while the rest of the macro is its schematic; signoff prints those rows
 as met "on the schematic" because most of the netlist is. signoff/wcol.toml (kind analog) judges
 the drawn column alone. Mismatch rows use 30 fixed-seed samples, and the leakage mismatch row 10.
 
@@ -71,9 +73,14 @@ the drawn column alone. Mismatch rows use 30 fixed-seed samples, and the leakage
 | power | at most 200 uW | 88.5 uW | power | typical | wcol extracted | met |
 | leakage (stretch) | at most 2 uA | 1.51 uA nominal; 1.63 to 1.76 uA with every cell's own mismatch | leakage | fast | schematic (array) | met |
 | drawn_undershoot_top | at least 120 mV | 140.7 (slow) to 173.0 mV | colnbl | all five | wcol extracted, alone | met |
-| model_access | at most 15% | not built | model | all five | | open |
-| trim_code | 0 codes | not built | trim | slow | | open |
-| controller rows (six) | | not built | ctrl, flow | | | open |
+| model_access | at most 15% | 0.04 to 0.17% | model | all five | model against wcol extracted | met |
+| trim_code | 0 codes | 0 (the controller picks code 5 on the model) | trim | slow | model, margins from wcol extracted | met |
+| controller_bench | 0 checks failed | 0 | ctrl | no corner | model | met |
+| controller_bench_ran | at least 1 check | 80 | ctrl | no corner | model | met |
+| controller_reset | 0 unknown outputs | 0 | ctrl (reset test in Icarus) | no corner | RTL | met |
+| controller_routed | 0 violations | 0 | flow | slow and fast Liberty | routed | met |
+| controller_setup | at least 0 ns | 14.45 ns | flow | slow and fast Liberty, 5% derate | routed | met |
+| controller_hold | at least 0 ns | 0.12 ns | flow | slow and fast Liberty, 5% derate | routed | met |
 
 signoff/wcol.toml also requires zero DRC errors with the kit's deck and an LVS match; both pass,
 and its run ends SIGNOFF PASS.
@@ -93,8 +100,18 @@ Our own rows:
 | read_split_slow_hot | at least 200 mV | 999.4 mV | access | slow, 125 C |
 | decode_onehot | 0 lines | 0 | decode | typical, slow |
 | decode_addresses | 64 | 64 | decode | typical, slow |
-| hold_time | at most 0.1 ns | 0.018 (slow), 0.027 ns (fast) | hold | slow, fast |
-| margin_by_code | at least 0 mV | 9.4 mV | wcode | slow |
+| hold_time | at most 0.1 ns | 0.018 (slow), 0.027 ns (fast), falling D | hold | slow, fast |
+| timing_setup_cen, _wen, _a, _d | at most 0 ns | -0.015 to -0.020 (slow), -0.025 to -0.030 ns (fast) | timing | slow, fast |
+| timing_hold_cen, _wen, _a, _d | at most 0.1 ns | 0.090 (slow), 0.040 ns (fast) | timing | slow, fast |
+| timing_min_high, timing_min_low | at most 5 ns | 0.380 and 0.335 (slow), 0.200 and 0.125 ns (fast) | timing | slow, fast |
+| timing_min_cycle | at most 10 ns | 5.906 (slow), 4.688 ns (fast) | timing | slow, fast |
+| timing_clk_q | at most 5 ns | 2.654 (slow), 1.677 ns (fast) | timing | slow, fast |
+| margin_by_code | at least 0 mV | 9.4 mV | trim | slow |
+| stressed_first_pass | code 1 or 2 | 2 | trim | slow |
+| stressed_agreement | 0 codes | 0 | trim | slow |
+| stressed_check_distance | at least 1 bisection step | 2 steps | trim | slow |
+| pick_margin | at least 50 mV | 231.6 mV | trim | slow |
+| stressed_pick_margin | at least 50 mV | 59.4 mV | trim | slow |
 | code_one_case | 4 codes | 3 (code 0 misses at 0.232 V) | wcode | slow, unmet, in signoff/pending |
 | code_zero_level | 4 codes | 4 | wcode | slow |
 | leakage_mismatch (stretch) | at most 2 uA, each of 10 samples | 1.632 to 1.763 uA | leakage | fast |
@@ -106,11 +123,17 @@ own mismatch, so both are given.
 
 ### Trim code
 
-The cell writes with no assist at every corner (+0.31 V static trip at slow, doc/bitcell.md), so
-the first code that writes at slow is 0. The guard step is the fewest codes that add 50 mV of write
-margin at slow from every code where they fit, read from the margin by code of the wcode bench:
-four codes add 43.8 mV from code 0, five add 53.1 to 56.3 mV, so the guard step is five codes and
-the production code is 5 (doc/write_assist.md, Trim code).
+The trim bench measures at slow, on the extracted column, the nominal write margin of every code
+and the sigma of the far cell's flip level over 30 fixed-seed samples at code 0 (17.4 mV). A
+code passes on the model when the cell at mean less 3 sigma flips. The cell writes with no assist
+at every corner (+0.31 V static trip at slow, doc/bitcell.md), so the first passing code at slow
+is 0. The guard step is the fewest codes that add 50 mV of write margin at slow from every code
+where they fit: four codes add 43.8 mV from code 0, five add 53.1 to 56.3 mV, so G is 5, and the
+controller picks code 5 on the model, the code in benches/trim_code.inc that every transistor bench
+runs. With the write reference raised to 191.0 mV the model's first pass is code
+2, the first code that writes on nominal transistors with the reference a further 3
+sigma up, and the controller's pick (code 7) keeps 59.4 mV
+(doc/write_assist.md, Trim code).
 
 ### Crossings
 
@@ -124,6 +147,8 @@ was met at every crossing (doc/crossings.md).
 |---|---|---|---|
 | tests/faults/latch_enable_from_act.patch: the latch enable taken from ACT instead of the CLK pin | sram64x4 | hold_time (0.64 ns at slow) | yes |
 | tests/faults/jog_missing_via.patch: the lower Via2 of each Metal3 step left out of layout/wcol.py | wcol | LVS | yes |
+| tests/faults/sae_from_act.patch: SAE gated from ACT instead of ACTD, which moves the model's WLEN to SAE delay | sram64x4 | read_split (about 0 mV) | yes |
+| tests/faults/guard_not_added.patch: the controller reports the first pass without the guard step | sram64x4 | controller_bench | yes |
 
 ### CPU time at typical
 
@@ -137,7 +162,7 @@ and what would shorten it.
 | Bench | Runs at typical | CPU time | Per run |
 |---|---|---|---|
 | pattern | 1 | 21.3 min | 21.3 min |
-| wcode | 1 (eight bisections and eight single writes) | 545 s | 545 s |
+| wcode | 1 (one bisection and eight single writes, slow) | 102 s | 102 s |
 | decode | 1 | 279 s | 279 s |
 | nbl | 3 (27, -40 and 125 C) | 184 s | about 61 s |
 | power | 1 | 169 s | 169 s |
@@ -148,6 +173,17 @@ and what would shorten it.
 | leakage | 1 | 8 s | 8 s |
 | rsnm | 2 samples | 2 s | about 1 s |
 
+The benches of the model, the trim and the controller run where their rows do, so their times
+were taken there with `signoff sim`, one bench at a time:
+
+| Bench | Corner | CPU time | Wall time |
+|---|---|---|---|
+| trim | slow (8 bisections, 30 samples, block runs, two picks in Icarus, one code scan) | 35.1 min | 8.2 min on 4 workers |
+| model | slow (block runs, timing deck, access, leakage, Icarus) | 264 s in the simulators | about 4.5 min on 2 workers |
+| timing | slow, fast | 222 s, 207 s | the same |
+| flow | none (slow and fast Liberty) | 86 s | 85 s |
+| ctrl | none | 3 s | 3 s |
+
 `.ci/run` on a clean clone of this revision, with ../shared beside it and an empty HOME, took 34.0
 minutes of wall time on 8 cores and 222 minutes of user CPU, and ended with SIGNOFF OPEN for
 sram64x4 (only the rows in signoff/pending failing) and SIGNOFF PASS for wcol.
@@ -155,16 +191,17 @@ sram64x4 (only the rows in signoff/pending failing) and SIGNOFF PASS for wcol.
 ## Timing
 
 Each access is self-timed from the rising edge of CLK. The input latches close one gate after the
-CLK pin, so an input may move 0.1 ns after the edge: the hold time is 0.018 ns at slow and
-0.027 ns at fast (hold bench, schematic). The latches open again once CLK is low and the access is
+CLK pin, so an input may move 0.1 ns after the edge: the hold time is 0.090 ns at slow and
+0.040 ns at fast for a rising input, and 0.018 ns at slow for a falling one (timing and hold
+benches, doc/timing.md). The latches open again once CLK is low and the access is
 over. At slow in a write the word line rises about 1.1 ns after CLK and falls about 3.8 ns after
 it, and precharge returns about 5.5 ns after it (nbl deck, schematic). Precharge is timed by the
 access alone, so the clock's duty cycle moves no internal edge. The benches clock at 10 or 20 ns
 and move the inputs 0.1 ns after each rising edge; the decode bench drives the decoders without a
 clock, with the address moving while the enables are low, as the latches make it. The first rising
 edge must come at least 5 ns after power-up, because the delay chains start with one internal
-pulse during which an edge is ignored. Setup, the minimum phases, the shortest cycle and CLK to Q
-are not yet characterized.
+pulse during which an edge is ignored. The timing bench gives setup, hold, the minimum phases,
+the shortest cycle (5.906 ns at slow) and CLK to Q (2.654 ns at slow) for the datasheet.
 
 ## Pins
 
@@ -188,18 +225,22 @@ make test       # unit tests, the layout, then signoff run on every configuratio
 
 `make test` is what CI runs (.ci/run installs what it needs first). Longer sweeps are make
 targets of their own: `make corners` runs the pattern bench at the other four corners,
-`make crossings` the crossings, `make benchmark` each bench once at typical for its CPU time, and
-`make png` the layout picture.
+`make crossings` the crossings, `make benchmark` each bench once at typical for its CPU time,
+`make png` the layout picture and `make plots` the datasheet's plots from the last sign-off run.
 
 ## Tools
 
 The project needs the machine's `signoff` command, ngspice 45 with the IHP SG13G2 kit under
-PDK_ROOT, Python 3 with pytest, NumPy and the klayout module, and make. `signoff run` is the sign-off of this project, and only
+PDK_ROOT, Icarus Verilog 13, Yosys and OpenROAD with OpenROAD-flow-scripts under FLOW_HOME,
+Python 3 with pytest, NumPy and the klayout module, and make. `make plots` also installs
+matplotlib in a venv under build/. `signoff run` is the sign-off of this project, and only
 a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in
 signoff/pending, which is the one list of what is not met or not built yet.
 
 ## Documents
 
+- doc/datasheet.md: the datasheet.
+- doc/timing.md: setup, hold, the minimum phases, the shortest cycle and CLK to Q.
 - doc/bitcell.md: the cell and the write-trip sweep that chose it.
 - doc/sense_amplifier.md: the sense amplifier and its offset.
 - doc/write_assist.md: the boost bank, the undershoot and the production trim code.

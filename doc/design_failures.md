@@ -91,3 +91,23 @@ simulation of the schematic unless it says otherwise.
   open once CLK is low and the access is over. Precharge keeps its own NOR of ACT and ACTE, so the
   clock's duty cycle moves no precharge edge. The hold time is 0.018 ns at slow and 0.027 ns at
   fast (hold bench, schematic).
+
+## Rising inputs held longer than falling ones
+
+- Seen: the timing bench takes a rising input up to 0.08 to 0.085 ns after CLK at slow, against
+  0.018 ns for the falling D of the hold bench, so every class has a hold time of 0.090 ns at slow
+  (0.040 ns at fast). The benches that move their inputs 0.1 ns after the edge keep only 10 ps.
+- Cause: the input latch drives the gate of its PMOS pass device from LOPEN through its own
+  inverter, so the PMOS closes one inverter delay after the NMOS, and a rising input passes the
+  PMOS.
+- Fix: not made. A complementary enable from ctrl would close both devices together. The hold
+  figure stands in the datasheet and in the timing rows (at most 0.1 ns), and the trim controller's
+  flow is constrained with 0.090 ns.
+
+## Sense fault voided the access run
+
+- Seen: with SAE fired from ACT (the planted fault sae_from_act), the access bench stopped with an
+  error line, so read_split had no value rather than a failing one.
+- Cause: the deck reported a wrong Q as an error, which voids a run.
+- Fix: a wrong Q or a disturbed cell is printed as a read miss, read_ns is left out, and split_mv
+  is judged (about 0 mV under the fault at typical).

@@ -15,7 +15,8 @@ The operating point is solved with the `.ic` states held, rather than with `uic`
 - nbl loops the code 0 to 7 in one run. The undershoot of the bit line is its lowest value from BOOST rising to the word line falling. The extraction is capacitance only, so the bit line is one node and its far cell and mux end read the same. After the word line falls, the mux is off and the bit line floats until precharge, and the falling word and select lines couple it some tens of mV below VSS at every code, so that dip is left out of the window. The code-0 figure is the start of those falling edges. end_mv is the undershoot at BOOST falling, at code 7. unselected_flips counts the other cells of the column that end flipped at code 7. nbl_after_mv is the highest NBL after BOOST falls. The deck fails if the far cell is not written at any code.
 - Cp comes from the NBL step as the plates fall at code 7, with Cp = 7u(VDD/ΔV - 1). The unit u is half the charge that a bench copy of one unit MIM takes from VDD. The cell drains NBL during the plate edge, so Cp reads slightly high.
 - wmargin raises VREF, which lifts the whole assisted low level (clamp and pull-down alike), and bisects for the highest VREF that still writes the far cell within the macro's own word-line pulse, at the production code. The range is -0.16 to +0.64 V in 8 steps, so the resolution is 3.1 mV. A write counts when Q is above QB by more than VDD/2 at 8 ns. The deck fails if the bisection never moves one of its bounds.
-- wcode runs the same bisection at every code on nominal devices at slow, and prints the smallest rise of the margin from one code to the next. It then writes the far cell at codes 0 to 3 with VREF at 0.232 V, the failing case of the first cut, and again with VREF at code 0's own margin on this circuit.
+- wcode runs the same bisection at code 0 on nominal devices at slow. It then writes the far cell at codes 0 to 3 with VREF at 0.232 V, the failing case of the first cut, and again with VREF at code 0's own margin on this circuit.
+- trim (benches/trim.py with the deck benches/trim_write.sp) runs the same bisection at every code on nominal devices at slow and prints the smallest rise of the margin from one code to the next, then 30 mismatch samples at code 0, and the picks described under Trim code.
 - colnbl (signoff/wcol.toml) drives the drawn column alone at the top code, with every control line from a bench source through its driver's output resistance and a 100 ps edge, and the data lines loaded by the devices of the undrawn blocks that touch them.
 
 ## Undershoot
@@ -63,7 +64,7 @@ The locked minimum is 50 mV. At slow with nominal devices and VREF at VSS, the f
 
 ## Trim code
 
-Margin by code at slow (wcode bench, nominal devices, column extracted, same run):
+The trim bench measures, at slow on the extracted column, the nominal write margin of every code by the wmargin bench's bisection, and the sigma of the far cell's flip level over 30 fixed-seed samples at code 0 on the kit's mismatch sections. It writes both into the model's parameter file, runs the controller around the model in Icarus and compares the pick with benches/trim_code.inc. Figures from `signoff sim` of the trim bench at slow:
 
 | Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
@@ -71,6 +72,10 @@ Margin by code at slow (wcode bench, nominal devices, column extracted, same run
 
 Every code writes at least as well as the one below it, by 9.4 mV at the least (own row margin_by_code). The first cut had code 1 9.4 mV below code 0.
 
-The guard step is G codes, the fewest that add at least 50 mV of margin at slow from every code where they fit. Four codes add 43.8 mV from code 0, so G is five: from codes 0, 1 and 2 they add 56.3, 56.2 and 53.1 mV. The first code that writes at slow is 0, because the cell writes with no assist at every corner (doc/bitcell.md), so the production code in benches/trim_code.inc is 0 + 5 = 5. A first pass at 3 or above leaves no room for a full guard step below code 7; the controller flags that case.
+The sigma at code 0 is 17.4 mV about a mean of 222.7 mV, larger than wmargin's 12.5 mV at code 5, and the model uses it for every code, which is the cautious choice. A code passes on the model when its nominal margin less 3 sigma is above the write reference. At the reference of the array (VSS) code 0 passes with 175.4 mV to spare, because the cell writes with no assist at every corner (doc/bitcell.md).
 
-The failing case of the first cut, VREF at 0.232 V at slow, writes at codes 1, 2 and 3 and not at code 0 on the drawn column, because code 0's own margin there is 227.5 mV. That row (code_one_case) stands unmet in signoff/pending with this figure. At code 0's own margin, 227.5 mV, all four codes write (own row code_zero_level).
+The guard step is G codes, the fewest that add at least 50 mV of margin at slow from every code where they fit. Four codes add 43.8 mV from code 0, so G is five: from codes 0, 1 and 2 they add 56.3, 56.2 and 53.1 mV. The controller picks 0 + 5 = 5, the code in benches/trim_code.inc that every transistor bench runs (trim_code, 0 codes off), and code 5 holds 231.6 mV at mean less 3 sigma (own row pick_margin). A first pass at 3 or above leaves no room for a full guard step below code 7, and the controller flags that case.
+
+Since code 0 passes with so much to spare, the bench repeats the pick where it decides something: the write reference is raised to 191.0 mV, halfway between the 3-sigma levels of codes 1 and 2 (the wider of the gaps 0 to 1 and 1 to 2). The model's first pass is then code 2 and the controller picks code 7, which holds 59.4 mV at mean less 3 sigma. On nominal transistors with the reference a further 3 sigma up (243.1 mV) codes 0 and 1 do not write and code 2 does, so the model and the transistors agree. That reference lies two bisection steps (6.25 mV) from the nearest code's margin, so the agreement is more than the bisection's resolution (own rows stressed_first_pass, stressed_agreement, stressed_check_distance, stressed_pick_margin).
+
+The failing case of the first cut, VREF at 0.232 V at slow, writes at codes 1, 2 and 3 and not at code 0 on the drawn column, because code 0's own margin there is 227.5 mV (wcode bench). That row (code_one_case) stands unmet in signoff/pending with this figure. At code 0's own margin, 227.5 mV, all four codes write (own row code_zero_level).
