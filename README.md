@@ -179,14 +179,18 @@ were taken there with `signoff sim`, one bench at a time:
 | Bench | Corner | CPU time | Wall time |
 |---|---|---|---|
 | trim | slow (8 bisections, 30 samples, block runs, two picks in Icarus, one code scan) | 35.1 min | 8.2 min on 4 workers |
-| model | slow (block runs, timing deck, access, leakage, Icarus) | 264 s in the simulators | about 4.5 min on 2 workers |
+| model | each of the five corners (block runs, timing deck, access, leakage, Icarus) | 303 to 340 s in the simulators | about 4.5 min on 2 workers |
 | timing | slow, fast | 222 s, 207 s | the same |
 | flow | none (slow and fast Liberty) | 86 s | 85 s |
 | ctrl | none | 3 s | 3 s |
 
-`.ci/run` on a clean clone of this revision, with ../shared beside it and an empty HOME, took 34.0
-minutes of wall time on 8 cores and 222 minutes of user CPU, and ended with SIGNOFF OPEN for
-sram64x4 (only the rows in signoff/pending failing) and SIGNOFF PASS for wcol.
+`.ci/run` on a clean clone of the revision before this one (which adds only the datasheet's plots
+and these figures), with ../shared beside it and an empty HOME, took 40.3
+minutes of wall time on 8 cores and 288 minutes of user CPU, and ended with SIGNOFF OPEN for
+sram64x4 (only the row in signoff/pending failing) and SIGNOFF PASS for wcol. This is above the
+30 minutes aimed at: the pattern bench's corners set about 25 minutes, and the trim bench
+(35 minutes of CPU at slow) and the model bench at five corners (about 5.5 minutes of CPU each)
+run beside them.
 
 ## Timing
 

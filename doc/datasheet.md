@@ -94,11 +94,11 @@ a write followed by a read of opposite data in the same column.
 | Controller's pick against the production code | 0 codes | 0 | model, trim bench | slow |
 | Drawn write column: far-cell undershoot, top code | at least 120 mV | 140.7 mV (slow) to 173.0 mV | extracted column alone, colnbl bench | all five |
 
-The write column is DRC and LVS clean with the kit's KLayout decks (signoff/wcol.toml). Before trim
-the macro runs at code 0, which also writes at every corner (doc/bitcell.md), but its write margin
-at slow was not taken with 30 samples at code 0; the trim bench's samples at code 0 give a sigma of
-17.4 mV about a mean of 222.7 mV, so about 170 mV at mean less 3 sigma (model view of the trim
-bench's figures).
+Every transistor figure above is after trim, at code 5. The write column is DRC and LVS clean with the kit's
+KLayout decks (signoff/wcol.toml). Before trim the macro runs at code 0, which writes at every
+corner as well (doc/bitcell.md). At slow the trim bench's 30 samples at code 0 give a flip level of
+222.7 mV mean and 17.4 mV sigma, so 170.6 mV at mean less 3 sigma before trim. No other row was
+run at code 0.
 
 ## Power and leakage
 
@@ -171,7 +171,9 @@ than 10 mV from the characterized point give X.
 
 ## Plots
 
-Made by `make plots` (doc/plots.py) from the sign-off run's spec folder.
+Made by `make plots` (doc/plots.py) from the spec folder of the clean-clone `make test` run whose
+figures this datasheet gives. The butterfly is the sample with the lowest margin at the corner with
+the lowest mean less 3 sigma (fs_hot).
 
 ![Undershoot by code](plots/undershoot_by_code.png)
 
