@@ -103,7 +103,7 @@ def pick(folder, parameters, guard):
     folder.mkdir(parents=True, exist_ok=True)
     simulation = folder / "trim_top.vvp"
     sources = [ROOT / "rtl" / "trimctl.sv", ROOT / "model" / "sram64x4_model.sv", ROOT / "benches" / "trim_top.sv"]
-    built = subprocess.run(["iverilog", "-g2012", "-s", "trim_top", "-P", f"trim_top.G={guard}", "-o", str(simulation)]
+    built = subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "tb"), "-s", "trim_top", "-P", f"trim_top.G={guard}", "-o", str(simulation)]
                            + [str(source) for source in sources], capture_output=True, text=True)
     (folder / "compile.log").write_text(built.stdout + built.stderr)
     if built.returncode != 0:

@@ -35,9 +35,11 @@ module trim_top;
 
   always #(CLOCK_NS / 2) clk = ~clk;
 
+  `include "steps.svh"
+
   // TRIM
   initial begin
-    int cycles;
+    bit finished;
     #1;
     vdd = macro.vdd_v;
     if (macro.min_cycle_ns > CLOCK_NS)
@@ -45,16 +47,9 @@ module trim_top;
              CLOCK_NS, macro.min_cycle_ns);
     repeat (2) @(negedge clk);
     rst_n = 1'b1;
-    @(negedge clk);
-    start = 1'b1;
-    @(negedge clk);
-    start = 1'b0;
-    cycles = 0;
-    while (done !== 1'b1 && cycles < TIMEOUT_CYCLES) begin
-      @(negedge clk);
-      cycles++;
-    end
-    if (done !== 1'b1)
+    pulse_start();
+    wait_done(finished);
+    if (!finished)
       $fatal(1, "the controller did not finish within %0d cycles", TIMEOUT_CYCLES);
     if ($isunknown({code, first_pass, no_guard, no_pass}))
       $fatal(1, "unknown result: code %b first pass %b flags %b %b", code, first_pass, no_guard, no_pass);
@@ -62,7 +57,6 @@ module trim_top;
     $display("first_pass = %0d", no_pass ? 8 : first_pass);
     $display("no_guard = %0d", no_guard);
     $display("no_pass = %0d", no_pass);
-    $display("trim_cycles = %0d", cycles);
     $finish;
   end
 endmodule

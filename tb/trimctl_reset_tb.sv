@@ -73,23 +73,7 @@ module trimctl_reset_tb;
       check_known("a clock or reset edge");
     end
 
-  task automatic wait_done(output bit finished);
-    finished = 0;
-    for (int cycles = 0; cycles < TIMEOUT_CYCLES; cycles++) begin
-      @(negedge clk);
-      if (done === 1'b1 && busy === 1'b0) begin
-        finished = 1;
-        break;
-      end
-    end
-  endtask
-
-  task automatic pulse_start;
-    @(negedge clk);
-    start = 1'b1;
-    @(negedge clk);
-    start = 1'b0;
-  endtask
+  `include "steps.svh"
 
   // RUN
   // rst_n starts unknown and falls before the first clock edge, so the first check sees the

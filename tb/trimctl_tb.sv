@@ -108,24 +108,7 @@ module trimctl_tb;
     @(negedge clk);
   endtask
 
-  task automatic pulse_start;
-    @(negedge clk);
-    start = 1'b1;
-    @(negedge clk);
-    start = 1'b0;
-  endtask
-
-  task automatic wait_done(output bit finished);
-    int cycles;
-    finished = 0;
-    for (cycles = 0; cycles < TIMEOUT_CYCLES; cycles++) begin
-      @(negedge clk);
-      if (done === 1'b1 && busy === 1'b0) begin
-        finished = 1;
-        break;
-      end
-    end
-  endtask
+  `include "steps.svh"
 
   // Writes the checkerboard at code 7 and reads it back, one access every three cycles.
   task automatic preload;
