@@ -184,9 +184,8 @@ were taken there with `signoff sim`, one bench at a time:
 | flow | none (slow and fast Liberty) | 86 s | 85 s |
 | ctrl | none | 3 s | 3 s |
 
-`.ci/run` on a clean clone of the revision before this one (which adds only the datasheet's plots
-and these figures), with ../shared beside it and an empty HOME, took 40.3
-minutes of wall time on 8 cores and 288 minutes of user CPU, and ended with SIGNOFF OPEN for
+`.ci/run` on a clean clone of the revision before this one (which changes only these figures), with ../shared beside it and an empty HOME, took 45.0
+minutes of wall time on 8 cores and 322 minutes of user CPU, and ended with SIGNOFF OPEN for
 sram64x4 (only the row in signoff/pending failing) and SIGNOFF PASS for wcol. This is above the
 30 minutes aimed at: the pattern bench's corners set about 25 minutes, and the trim bench
 (35 minutes of CPU at slow) and the model bench at five corners (about 5.5 minutes of CPU each)
