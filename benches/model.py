@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import argparse
 import math
 import os
 import re
@@ -297,9 +296,6 @@ def bench(directory, header, netlist, corner, timing_deck):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Characterise the sram64x4 model and compare its read with the transistors.")
-    parser.add_argument("--timing-deck", type=Path, default=BENCHES / "timing.sp")
-    arguments = parser.parse_args()
     try:
         directory = os.environ["SIGNOFF_DIR"]
         header = os.environ["SIGNOFF_HEADER"]
@@ -309,7 +305,7 @@ def main():
         print(f"error: {missing.args[0]} is not set", file=sys.stderr)
         return 1
     try:
-        results = bench(directory, header, netlist, corner, arguments.timing_deck.resolve())
+        results = bench(directory, header, netlist, corner, BENCHES / "timing.sp")
     except (BenchError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -60,14 +60,6 @@ def sigma(levels):
     return statistics.stdev(levels)
 
 
-def model_first_pass(margins, spread, vref):
-    """First code whose mean less 3 sigma cell flips at vref, or None."""
-    for code, margin in enumerate(margins):
-        if margin - 3 * spread > vref:
-            return code
-    return None
-
-
 def stressed_reference(margins, spread):
     """A write reference that puts the model's first pass at code 1 or 2.
 
@@ -75,8 +67,7 @@ def stressed_reference(margins, spread):
     gaps, so that the transistors' check at a further 3 sigma sits as far from both margins as it
     can."""
     lower = max((0, 1), key=lambda code: margins[code + 1] - margins[code])
-    vref = (margins[lower] + margins[lower + 1]) / 2 - 3 * spread
-    return vref, lower + 1
+    return (margins[lower] + margins[lower + 1]) / 2 - 3 * spread
 
 
 # PICK ON THE MODEL
@@ -153,7 +144,7 @@ def main():
     guard = guard_step(margins)
 
     # PICKS ON THE MODEL
-    vref_stressed, _ = stressed_reference(margins, spread)
+    vref_stressed = stressed_reference(margins, spread)
     picks = {}
     for name, vref in (("production", 0.0), ("stressed", vref_stressed)):
         parameters = work / f"{name}.params"

@@ -88,19 +88,13 @@ def test_sigma_of_a_known_set():
         trim.sigma(levels[:29])
 
 
-def test_model_first_pass():
-    assert trim.model_first_pass(MARGINS, 12.5, 0.0) == 0
-    assert trim.model_first_pass(MARGINS, 12.5, 195.0) == 1
-    assert trim.model_first_pass(MARGINS, 12.5, 200.0) == 2
-    assert trim.model_first_pass(MARGINS, 12.5, 300.0) is None
-
-
 def test_stressed_reference_takes_the_wider_gap_in_either_order():
-    vref, first = trim.stressed_reference(MARGINS, 10.0)
-    assert first == 2
+    # codes 1 and 2 are 12.5 mV apart, codes 0 and 1 9.4 mV
+    vref = trim.stressed_reference(MARGINS, 10.0)
     assert vref == pytest.approx((236.9 + 249.4) / 2 - 30.0)
+    assert MARGINS[1] - 30.0 < vref < MARGINS[2] - 30.0
+    # here codes 0 and 1 are 20 mV apart, codes 1 and 2 5 mV
     other = [227.5, 247.5, 252.5] + MARGINS[3:]
-    vref, first = trim.stressed_reference(other, 10.0)
-    assert first == 1
+    vref = trim.stressed_reference(other, 10.0)
     assert vref == pytest.approx((227.5 + 247.5) / 2 - 30.0)
-    assert trim.model_first_pass(other, 10.0, vref) == 1
+    assert other[0] - 30.0 < vref < other[1] - 30.0
