@@ -8,7 +8,7 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 .PHONY: pattern test unit signoff generated gds png plots corners crossings writetrip benchmark clean
 
 # MAIN JOB
-pattern: generated
+pattern: generated gds
 	$(SIGNOFF) sim signoff/sram64x4.toml pattern --corner typical --samples 0
 	@sed -n '/^cycle  word/,/^write_read_ok/p' build/signoff/sram64x4.sim.pattern/spec/pattern/typical/post.log
 
@@ -39,14 +39,14 @@ plots: png
 	build/plotenv/bin/python -c "import matplotlib" 2>/dev/null || build/plotenv/bin/pip install --quiet matplotlib
 	build/plotenv/bin/python doc/plots.py $(PLOT_SPEC) doc/plots
 
-signoff:
+signoff: gds
 	@status=0; for config in $(RUNS); do \
 	  $(SIGNOFF) run $$config || status=1; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 # LONGER SWEEPS
-corners: generated
+corners: generated gds
 	$(SIGNOFF) sim signoff/sram64x4.toml pattern --corner slow,fast,sf_cold,fs_hot --samples 0 -j 4
 
 # The crossings of process, supply and temperature that the corners leave out, and the MIM corners
@@ -65,7 +65,7 @@ crossings: generated gds
 # run two samples and their time is for both
 BENCHES := pattern nbl access power leakage decode saoffset hold wcode
 SAMPLED := rsnm wmargin
-benchmark: generated
+benchmark: generated gds
 	mkdir -p build/benchmark
 	for bench in $(BENCHES) $(SAMPLED); do \
 	  samples=0; case " $(SAMPLED) " in *" $$bench "*) samples=2;; esac; \
@@ -78,7 +78,7 @@ benchmark: generated
 clean:
 	rm -rf build
 
-writetrip:
+writetrip: gds
 	for corner in typical slow fast sf_cold fs_hot; do \
 	  $(SIGNOFF) sim signoff/sram64x4.toml writetrip_static --corner $$corner --samples 0 || exit 1; \
 	  $(SIGNOFF) sim signoff/sram64x4.toml writetrip_dynamic --corner $$corner --samples 0 || exit 1; \

@@ -8,6 +8,15 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 
 
+# GDS CASES
+# The cases are drawn by their generator into a scratch folder once a test run, so no GDS is committed.
+@pytest.fixture(scope="session")
+def gds(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("rule_cases")
+    subprocess.run([sys.executable, str(CASES / "gen_rule_cases.py"), str(folder)], check=True)
+    return folder
+
+
 def figures(script, case):
     result = subprocess.run([sys.executable, str(ROOT / "rules" / script), str(case)],
                             capture_output=True, text=True)
@@ -31,14 +40,14 @@ def fails(script, case):
     ("lub_in_well", 14.0, 0),
     ("lub_diagonal", 22.627, 1),
 ])
-def test_lub_known_answers(case, worst, violations):
-    result = figures("lub.py", CASES / f"{case}.gds")
+def test_lub_known_answers(gds, case, worst, violations):
+    result = figures("lub.py", gds / f"{case}.gds")
     assert result["lub_worst_um"] == pytest.approx(worst, abs=0.08)
     assert result["lub_violations"] == violations
 
 
-def test_lub_needs_a_tie():
-    assert fails("lub.py", CASES / "lub_no_tie.gds")
+def test_lub_needs_a_tie(gds):
+    assert fails("lub.py", gds / "lub_no_tie.gds")
 
 
 # WIDE-LINE SPACE
@@ -52,8 +61,8 @@ def test_lub_needs_a_tie():
     ("space_wide_last", -0.04, 2),
     ("space_topmetal2", -1.0, 1),
 ])
-def test_space_known_answers(case, margin, violations):
-    result = figures("widespace.py", CASES / f"{case}.gds")
+def test_space_known_answers(gds, case, margin, violations):
+    result = figures("widespace.py", gds / f"{case}.gds")
     assert result["space_margin_um"] == pytest.approx(margin, abs=1e-3)
     assert result["space_violations"] == violations
 
@@ -72,43 +81,39 @@ def test_garbled_file_fails(script, tmp_path):
 
 
 @pytest.mark.parametrize("script", ["lub.py", "widespace.py"])
-def test_truncated_file_fails(script, tmp_path):
+def test_truncated_file_fails(gds, script, tmp_path):
     truncated = tmp_path / "truncated.gds"
-    truncated.write_bytes((CASES / "space_fail.gds").read_bytes()[:150])
+    truncated.write_bytes((gds / "space_fail.gds").read_bytes()[:150])
     assert fails(script, truncated)
 
 
-def test_empty_layout_fails(tmp_path):
-    assert fails("widespace.py", CASES / "lub_pass.gds")
+def test_empty_layout_fails(gds):
+    assert fails("widespace.py", gds / "lub_pass.gds")
 
 
-def test_cases_match_generator(tmp_path):
-    subprocess.run([sys.executable, str(CASES / "gen_rule_cases.py"), str(tmp_path)], check=True)
-    fresh = sorted(path.name for path in tmp_path.glob("*.gds"))
-    assert fresh == sorted(path.name for path in CASES.glob("*.gds"))
-    for name in fresh:
-        assert (tmp_path / name).read_bytes() == (CASES / name).read_bytes(), name
+def test_no_gds_committed():
+    assert not list(CASES.rglob("*.gds"))
 
 
 # NETLIST CROSS-CHECK
-def run_with_netlist(script, netlist):
-    return subprocess.run([sys.executable, str(ROOT / "rules" / script), str(CASES / "labelled.gds"),
+def run_with_netlist(gds, script, netlist):
+    return subprocess.run([sys.executable, str(ROOT / "rules" / script), str(gds / "labelled.gds"),
                            "--netlist", str(netlist)], capture_output=True, text=True)
 
 
-def test_netlist_with_the_labelled_ports():
-    result = run_with_netlist("lub.py", CASES / "labelled_match.sp")
+def test_netlist_with_the_labelled_ports(gds):
+    result = run_with_netlist(gds, "lub.py", CASES / "labelled_match.sp")
     assert result.returncode == 0, result.stderr
     assert "lub_worst_um = 14" in result.stdout
 
 
 @pytest.mark.parametrize("script", ["lub.py", "widespace.py"])
-def test_netlist_with_other_ports_fails(script):
-    result = run_with_netlist(script, CASES / "labelled_mismatch.sp")
+def test_netlist_with_other_ports_fails(gds, script):
+    result = run_with_netlist(gds, script, CASES / "labelled_mismatch.sp")
     assert result.returncode == 1 and "differ" in result.stderr
 
 
 @pytest.mark.parametrize("script", ["lub.py", "widespace.py"])
-def test_missing_netlist_fails(script, tmp_path):
-    result = run_with_netlist(script, tmp_path / "absent.sp")
+def test_missing_netlist_fails(gds, script, tmp_path):
+    result = run_with_netlist(gds, script, tmp_path / "absent.sp")
     assert result.returncode == 1 and "no such netlist" in result.stderr

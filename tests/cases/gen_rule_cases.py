@@ -1,11 +1,10 @@
 #!/usr/bin/env python3
-"""Write the small GDS cases of the own rule scripts (rules/lub.py, rules/widespace.py) beside this file."""
+"""Write the small GDS cases of the own rule scripts (rules/lub.py, rules/widespace.py) into a folder."""
 import sys
 from pathlib import Path
 
 import klayout.db as db
 
-HERE = Path(__file__).resolve().parent
 ACTIV, PSD, NWELL, CONT = (1, 0), (14, 0), (31, 0), (6, 0)
 METAL1, METAL2, TOPMETAL2 = (8, 0), (10, 0), (134, 0)
 
@@ -128,6 +127,9 @@ CASES = {
 }
 
 if __name__ == "__main__":
-    folder = Path(sys.argv[1]) if len(sys.argv) > 1 else HERE
+    if len(sys.argv) != 2:
+        sys.exit("usage: gen_rule_cases.py FOLDER")
+    folder = Path(sys.argv[1])
+    folder.mkdir(parents=True, exist_ok=True)
     for name, draw in CASES.items():
         write(folder, name, draw)
