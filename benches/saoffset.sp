@@ -47,7 +47,8 @@ setplot const
 let supply = @vdd[dc]
 let half = supply / 2
 let bound = 0.15
-let steps = 10
+* Seven steps resolve 2.3 mV, against an offset sigma of 25 to 31 mV.
+let steps = 7
 let failed = 0
 
 * OFFSET SEARCH
@@ -77,7 +78,7 @@ while pass < 3
     end
     alterparam dv = $&dvnow
     reset
-    tran 2p 2n
+    tran 5p 2n
     meas tran qend find v(q) at=1.75n
     meas tran setmin min v(xsa.setb) from=0.4n to=1.75n
     meas tran resetmin min v(xsa.resetb) from=0.4n to=1.75n

@@ -60,16 +60,6 @@ def sigma(levels):
     return statistics.stdev(levels)
 
 
-def stressed_reference(margins, spread):
-    """A write reference that puts the model's first pass at code 1 or 2.
-
-    It lies halfway between the 3-sigma levels of the neighbouring codes, at the wider of the two
-    gaps, so that the transistors' check at a further 3 sigma sits as far from both margins as it
-    can."""
-    lower = max((0, 1), key=lambda code: margins[code + 1] - margins[code])
-    return (margins[lower] + margins[lower + 1]) / 2 - 3 * spread
-
-
 # PICK ON THE MODEL
 def production_code(path):
     """The trim code that the benches run, from the .param line of benches/trim_code.inc."""
@@ -143,43 +133,23 @@ def main():
     spread = sigma(levels)
     guard = guard_step(margins)
 
-    # PICKS ON THE MODEL
-    vref_stressed = stressed_reference(margins, spread)
-    picks = {}
-    for name, vref in (("production", 0.0), ("stressed", vref_stressed)):
-        parameters = work / f"{name}.params"
-        parameters.write_text(parameter_text(values, corner) + write_text(margins, spread, vdd, vref))
-        picks[name] = pick(work / f"icarus_{name}", parameters, guard)
-    model_stressed = picks["stressed"]["first_pass"]
-
-    # STRESSED CHECK ON THE TRANSISTORS
-    check_level = (vref_stressed + 3 * spread) / 1000
-    first_write = int(runner.ngspice("stressed", DECK, ("first_write_code",),
-                                     settings={"mode": 2, "level": round(check_level, 6)})["first_write_code"])
+    # PICK ON THE MODEL
+    parameters = work / "production.params"
+    parameters.write_text(parameter_text(values, corner) + write_text(margins, spread, vdd, 0.0))
+    picked = pick(work / "icarus_production", parameters, guard)
     pool.shutdown()
 
-    step_mv = (NOMINAL_WINDOW[1] - NOMINAL_WINDOW[0]) * 1000 / 2 ** NOMINAL_STEPS
-    distance = min(abs(check_level * 1000 - margin) for margin in margins) / step_mv
-    production = picks["production"]["picked_code"]
-    stressed = picks["stressed"]["picked_code"]
+    production = picked["picked_code"]
     for code, margin in enumerate(margins):
         print(f"margin_mv_{code} = {margin:.2f}")
     print(f"margin_step_mv = {min(b - a for a, b in zip(margins, margins[1:])):.2f}")
     print(f"sigma_mv = {spread:.2f}")
     print(f"sigma_mean_mv = {statistics.mean(levels):.2f}")
     print(f"guard_codes = {guard}")
-    print(f"first_pass = {picks['production']['first_pass']}")
+    print(f"first_pass = {picked['first_pass']}")
     print(f"picked_code = {production}")
     print(f"code_offset = {abs(production - production_code(ROOT / 'benches' / 'trim_code.inc'))}")
     print(f"pick_margin_mv = {margins[production] - 3 * spread:.2f}")
-    print(f"stressed_vref_mv = {vref_stressed:.2f}")
-    print(f"stressed_first_pass = {model_stressed}")
-    print(f"stressed_picked_code = {stressed}")
-    print(f"stressed_no_guard = {picks['stressed']['no_guard']}")
-    print(f"stressed_first_write = {first_write}")
-    print(f"stressed_code_difference = {abs(first_write - model_stressed)}")
-    print(f"stressed_check_steps = {distance:.2f}")
-    print(f"stressed_pick_margin_mv = {margins[stressed] - 3 * spread - vref_stressed:.2f}")
 
 
 if __name__ == "__main__":

@@ -4,8 +4,8 @@ module trim_top;
   timeprecision 1ps;
 
   parameter int G = 5;
-  localparam real CLOCK_NS = 20.0;          // 50 MHz, the power row's clock
-  localparam real OUTPUT_DELAY_NS = 0.1;    // flip-flop clock to output
+  parameter real CLOCK_NS = 20.0;           // 50 MHz, the power row's clock
+  parameter real OUTPUT_DELAY_NS = 0.1;     // flip-flop clock to output
   localparam int  TIMEOUT_CYCLES = 8 * (3 * 128 + 8) + 100;
 
   logic       clk = 1'b0, rst_n = 1'b0, start = 1'b0;
@@ -19,6 +19,7 @@ module trim_top;
   logic [3:0] macro_d;
   logic [2:0] macro_trim;
   real        vdd, leak_ua;
+  real        read_vdd, write_vdd;
 
   trimctl #(.G(G)) controller (.*);
 
@@ -35,13 +36,20 @@ module trim_top;
 
   always #(CLOCK_NS / 2) clk = ~clk;
 
+  // SUPPLY
+  // +write_vdd=V writes at V and reads at the characterised supply, as a write-Vmin screen does.
+  always @(macro_cen, macro_wen, read_vdd, write_vdd)
+    vdd = macro_cen === 1'b1 && macro_wen === 1'b1 ? write_vdd : read_vdd;
+
   `include "steps.svh"
 
   // TRIM
   initial begin
     bit finished;
     #1;
-    vdd = macro.vdd_v;
+    read_vdd = macro.vdd_v;
+    if (!$value$plusargs("write_vdd=%f", write_vdd))
+      write_vdd = read_vdd;
     if (macro.min_cycle_ns > CLOCK_NS)
       $fatal(1, "the clock of %0.1f ns is shorter than the macro's shortest cycle of %0.3f ns",
              CLOCK_NS, macro.min_cycle_ns);

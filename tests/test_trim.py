@@ -86,15 +86,3 @@ def test_sigma_of_a_known_set():
     assert trim.sigma(levels) == pytest.approx(5.085, abs=0.001)
     with pytest.raises(trim.BenchError):
         trim.sigma(levels[:29])
-
-
-def test_stressed_reference_takes_the_wider_gap_in_either_order():
-    # codes 1 and 2 are 12.5 mV apart, codes 0 and 1 9.4 mV
-    vref = trim.stressed_reference(MARGINS, 10.0)
-    assert vref == pytest.approx((236.9 + 249.4) / 2 - 30.0)
-    assert MARGINS[1] - 30.0 < vref < MARGINS[2] - 30.0
-    # here codes 0 and 1 are 20 mV apart, codes 1 and 2 5 mV
-    other = [227.5, 247.5, 252.5] + MARGINS[3:]
-    vref = trim.stressed_reference(other, 10.0)
-    assert vref == pytest.approx((227.5 + 247.5) / 2 - 30.0)
-    assert other[0] - 30.0 < vref < other[1] - 30.0
