@@ -61,6 +61,13 @@ crossings: generated gds
 	  '$(SIGNOFF) sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $$0 --at temp=$$1 --at vdd=$$2 \
 	   --samples 3 -j 1 --out build/crossings/$$0 > build/crossings/$$0.log 2>&1; echo "$$0: exit $$?"'
 
+# Write margin of the far cell against VDD at codes 0 and 7 at slow, nominal and shifted, for the
+# datasheet's plot
+.PHONY: vmin_sweep
+vmin_sweep: gds
+	$(SIGNOFF) sim signoff/sram64x4.toml vmin_sweep --corner slow --samples 0 --out build/vmin_sweep
+	cp build/vmin_sweep/spec/vmin_sweep/slow/vmin_sweep.csv build/vmin_sweep.csv
+
 # CPU time of each bench at typical, one thread; rsnm and wmargin have only mismatch rows, so they
 # run two samples and their time is for both
 BENCHES := pattern nbl access power leakage decode saoffset hold wcode
