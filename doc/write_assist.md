@@ -79,3 +79,70 @@ The guard step is G codes, the fewest that add at least 50 mV of margin at slow 
 Since code 0 passes with so much to spare, the bench repeats the pick where it decides something: the write reference is raised to 191.0 mV, halfway between the 3-sigma levels of codes 1 and 2 (the wider of the gaps 0 to 1 and 1 to 2). The model's first pass is then code 2 and the controller picks code 7, which holds 59.4 mV at mean less 3 sigma. On nominal transistors with the reference a further 3 sigma up (243.1 mV) codes 0 and 1 do not write and code 2 does, so the model and the transistors agree. That reference lies two bisection steps (6.25 mV) from the nearest code's margin, so the agreement is more than the bisection's resolution (own rows stressed_first_pass, stressed_agreement, stressed_check_distance, stressed_pick_margin).
 
 The failing case of the first cut, VREF at 0.232 V at slow, writes at codes 1, 2 and 3 and not at code 0 on the drawn column, because code 0's own margin there is 227.5 mV (wcode bench). That row (code_one_case) stands unmet in signoff/pending with this figure. At code 0's own margin, 227.5 mV, all four codes write (own row code_zero_level).
+
+## Write Vmin
+
+At the specified supply the cell writes with no assist, so the assist's worth is shown by the lowest supply at which a weak far cell still writes, at code 0 and at code 7. The vmin bench (benches/vmin.py) runs the circuit of the other write benches, with VREF at VSS as in the array, at slow and -40 C.
+
+### Shifted far cell
+
+The weak cell is the far cell moved to the mean less 3 sigma of its write ability, at the most probable point of the kit's per-device mismatch. We take the figures per device from the kit's mismatch parameter file (threshold, mobility factor, W and L) and scale the first two with the device's drawn area. Then:
+
+- The static write trip of the cell alone (benches/vmin_trip.sp, BLB ramped as in the writetrip_static bench, writing 1) is run with each of the 24 parameters moved by +1 and -1 sigma, and the sensitivity is half the difference.
+- The flip level's sigma is the root of the sum of squares of these sensitivities (kit_sigma_mv).
+- Each parameter is shifted by -3 times its share of that sigma (its sensitivity over the total) times its own sigma.
+
+The shift is one die, so it is found once at slow, 1.08 V, -40 C and kept at every supply. The bench refuses to run at another corner.
+
+The shifted cell is a test condition of the bench, not of the product. The bench copies the extracted netlist and replaces the six devices on xc_x15_q and xc_x15_qb with bench-side lv devices that call the kit's PSP cards with delvto, factuo and the shifted W and L, because the kit's own subcircuits fix delvto at 0 outside its mismatch sections. With zero shifts the copy must give the same flip level as the extracted netlist, or the bench fails.
+
+Sensitivities and shifts at slow (vmin bench, `signoff sim signoff/sram64x4.toml vmin --corner slow --samples 0`). The side is the storage node that the device drives; writing 1 pulls QB down through its access device. Parameters that move the trip by less than 0.1 mV a sigma are left out of the table but not out of the sum.
+
+| Device | Parameter | Sigma | Trip per sigma (mV) | Shift |
+|---|---|---|---|---|
+| access, QB | Vth | 27.9 mV | -23.73 | +76.0 mV |
+| access, QB | mobility | 3.58% | +2.82 | -1.16% |
+| access, QB | W | 4 nm | -3.94 | +1.80 nm |
+| pull-up, QB | Vth | 12.7 mV | +4.49 | -6.54 mV |
+| pull-up, QB | mobility | 1.90% | -1.35 | +0.29% |
+| pull-up, QB | W | 4 nm | +1.59 | -0.73 nm |
+| pull-up, QB | L | 2 nm | +0.50 | -0.11 nm |
+| access, Q | Vth | 27.9 mV | -6.83 | +21.9 mV |
+| access, Q | mobility | 3.58% | +1.38 | -0.57% |
+| access, Q | W | 4 nm | -1.35 | +0.62 nm |
+| access, Q | L | 2 nm | -0.44 | +0.10 nm |
+| pull-down, Q | Vth | 19.7 mV | +4.61 | -10.4 mV |
+| pull-down, Q | mobility | 2.53% | -0.95 | +0.27% |
+| pull-down, Q | W | 4 nm | -0.52 | +0.24 nm |
+| pull-down, Q | L | 2 nm | -0.43 | +0.10 nm |
+
+A wider access device writes worse here, which fits the inverse narrow-width effect of the lv NMOS at 0.15 um (Bit cell, Read stability and leakage). The static trip falls from 313.5 to 235.2 mV with the shifts, which is 2.99 of the 26.2 mV kit sigma, so the trip is close to linear over the shift.
+
+The kit sigma of the static trip, 26.2 mV, is larger than the 17.4 mV that the trim bench samples for the dynamic flip level at code 0 (30 samples, every device of the column drawing its own mismatch). We checked the shift against the dynamic write with the wmargin bench's VREF bisection at 1.08 V and code 0 (8 steps, 3.1 mV):
+
+| Far cell | Flip level (mV) |
+|---|---|
+| extracted, unmodified | 227.5 |
+| substituted, zero shifts | 227.5 |
+| substituted, shifted | 174.4 |
+
+The drop of 53.1 mV is 3.05 times the sampled sigma and 2.03 times the kit sigma of the static trip. The dynamic write is less sensitive to the cell's devices than the static trip, and the shift along the static sensitivities lands at the sampled 3-sigma level of the dynamic write.
+
+### Bisection
+
+The supply is bisected from 0.50 to 1.08 V in 9 steps (1.13 mV) at each code. Each step is one write of 1 into the shifted far cell from a single CLK edge, run for 400 ns, because the periphery slows steeply at low supply (the word line falls 261 ns after CLK at 0.55 V). A step passes when the word line and BOOST have both risen past VDD/2 and fallen below it again by the end of the run, and the far cell's Q is above QB by more than VDD/2. A step that fails is a timing failure if the access did not complete, and a cell failure otherwise, and the bench reports the kind of the highest failing step. A bisection that never sees both a pass and a failure fails the bench.
+
+| Figure | Code 0 | Code 7 |
+|---|---|---|
+| Write Vmin (mV) | 703.9 | 676.7 |
+| Highest failing supply (mV) | 702.8 | 675.6 |
+| First to fail below Vmin | cell | cell |
+| Margin at 690.3 mV (mV) | -6.25 | +6.25 |
+
+The margins at 690.3 mV, between the two Vmins, are VREF bisections from -0.10 to +0.10 V in 6 steps (3.1 mV). Code 7 lowers the write Vmin of the shifted cell by 27.2 mV (own row vmin_gain_mv, a stretch goal of 100 mV, unmet). Both Vmins hold the own rows vmin_code0_mv and vmin_code7_mv (at most 1080 mV, the specification's lowest supply). The cell fails before the timing at both codes, so the periphery is not what sets the write Vmin.
+
+The bench used 412 s of CPU at slow (247 s of wall time on two ngspice processes): 49 static trips, three flip-level bisections at 1.08 V, two supply bisections and two margin bisections.
+
+### Margin against supply
+
+`make vmin_sweep` bisects the flip level (VREF from -0.16 to +0.64 V in 8 steps) of the nominal and the shifted far cell at codes 0 and 7, at six supplies from 0.70 to 1.08 V at slow, and writes build/vmin_sweep.csv for the datasheet's plot.
