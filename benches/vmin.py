@@ -371,14 +371,13 @@ def main():
         raise BenchError(f"the shifted cell is found at {DIE}, not at {process}, {vdd} V, {temp} C")
     bench = Bench(work, header, netlist)
     values, kit_sigma = shifted_cell(bench)
-    zero_column = bench.shifted_column("cells_unshifted", bench.zero)
     shifted_column = bench.shifted_column("cells_shifted", values)
-
     if arguments.sweep:
         sweep(bench, shifted_column)
         return
 
     # SUBSTITUTION CHECK AND DYNAMIC FLIP LEVEL
+    zero_column = bench.shifted_column("cells_unshifted", bench.zero)
     checks = [(bench.column, "plain"), (zero_column, "unshifted"), (shifted_column, "shifted")]
     plain, unshifted, shifted = bench.pool.map(lambda check: bench.margin(check[0], check[1], vdd, 0), checks)
     if abs(plain[0] - unshifted[0]) > SAME_LEVEL_MV:

@@ -111,3 +111,18 @@ simulation of the schematic unless it says otherwise.
 - Cause: the deck reported a wrong Q as an error, which voids a run.
 - Fix: a wrong Q or a disturbed cell is printed as a read miss, read_ns is left out, and split_mv
   is judged (about 0 mV under the fault at typical).
+
+## The assist bought 27 mV of write Vmin
+
+- Seen: with the far cell shifted to mean less 3 sigma of its write, the write Vmin at slow is
+  703.9 mV at code 0 and 676.7 mV at code 7 (vmin bench, extracted column), against a goal of
+  100 mV for the difference. Code 7 adds 75 mV of margin to the nominal cell at 1.08 V and 12.5 mV
+  at 0.70 V (make vmin_sweep).
+- Cause: BOOST is timed by gate delays, while the bit line's discharge through the mux and the
+  write driver slows far more as the supply falls. In a run of the vmin deck at 0.69 V and code 7
+  with the shifted cell, BOOST rises 0.9 ns after the word line, with BLB still at 0.656 V, so the
+  plates push down a bit line that has barely started to fall, and the lowest BLB while the word
+  line is high is -2.8 mV.
+- Fix: not made yet. The boost must fire from the low-going data line, or from a replica of its
+  discharge, so that the undershoot comes while the cell is being written at every supply. The
+  vmin bench measures whatever boost timing the column has.

@@ -145,4 +145,15 @@ The bench used 412 s of CPU at slow (247 s of wall time on two ngspice processes
 
 ### Margin against supply
 
-`make vmin_sweep` bisects the flip level (VREF from -0.16 to +0.64 V in 8 steps) of the nominal and the shifted far cell at codes 0 and 7, at six supplies from 0.70 to 1.08 V at slow, and writes build/vmin_sweep.csv for the datasheet's plot.
+`make vmin_sweep` bisects the flip level (VREF from -0.16 to +0.64 V in 8 steps, 3.1 mV) of the nominal and the shifted far cell at codes 0 and 7, at six supplies from 0.70 to 1.08 V at slow, and writes build/vmin_sweep.csv for the datasheet's plot. Its run at slow on the extracted column gave, in mV:
+
+| VDD (V) | Code 0, nominal | Code 0, shifted | Code 7, nominal | Code 7, shifted |
+|---|---|---|---|---|
+| 0.700 | 27.5 | -3.8 | 40.0 | 8.8 |
+| 0.776 | 68.1 | 30.6 | 102.5 | 74.4 |
+| 0.852 | 108.8 | 68.1 | 155.6 | 130.6 |
+| 0.928 | 149.4 | 102.5 | 205.6 | 177.5 |
+| 1.004 | 186.9 | 140.0 | 252.5 | 227.5 |
+| 1.080 | 227.5 | 174.4 | 302.5 | 277.5 |
+
+At 1.08 V the nominal margins are those of the trim bench. Code 7 adds 75 mV of margin to the nominal cell at 1.08 V and only 12.5 mV at 0.70 V, so the assist fades as the supply falls, which is why it buys so little Vmin (Design failures, "The assist bought 27 mV of write Vmin"). The sweep took 1464 s of CPU (756 s of wall time on two ngspice processes).
