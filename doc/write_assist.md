@@ -94,7 +94,7 @@ The weak cell is the far cell moved to the mean less 3 sigma of its write abilit
 
 The shift is one die, so it is found once at slow, 1.08 V, -40 C and kept at every supply. The bench refuses to run at another corner.
 
-The shifted cell is a test condition of the bench, not of the product. The bench copies the extracted netlist and replaces the six devices on xc_x15_q and xc_x15_qb with bench-side lv devices that call the kit's PSP cards with delvto, factuo and the shifted W and L, because the kit's own subcircuits fix delvto at 0 outside its mismatch sections. With zero shifts the copy must give the same flip level as the extracted netlist, or the bench fails.
+The shifted cell is a test condition of the bench, not of the product. The bench copies the extracted netlist and replaces the six devices on xc_x15_q and xc_x15_qb with bench-side lv devices that call the kit's PSP cards with delvto, factuo and the shifted W and L, because the kit's own subcircuits fix delvto at 0 outside its mismatch sections. With zero shifts the copy must be written at the highest level where the extracted netlist writes and not one bisection step above it, so both flip in the same step, or the bench fails.
 
 Sensitivities and shifts at slow (vmin bench, `signoff sim signoff/sram64x4.toml vmin --corner slow --samples 0`). The side is the storage node that the device drives; writing 1 pulls QB down through its access device. Parameters that move the trip by less than 0.1 mV a sigma are left out of the table but not out of the sum.
 
@@ -123,10 +123,10 @@ The kit sigma of the static trip, 26.2 mV, is larger than the 17.4 mV that the t
 | Far cell | Flip level (mV) |
 |---|---|
 | extracted, unmodified | 227.5 |
-| substituted, zero shifts | 227.5 |
+| substituted, zero shifts | written at 227.5, not at 230.6 |
 | substituted, shifted | 174.4 |
 
-The drop of 53.1 mV is 3.05 times the sampled sigma and 2.03 times the kit sigma of the static trip. The dynamic write is less sensitive to the cell's devices than the static trip, and the shift along the static sensitivities lands at the sampled 3-sigma level of the dynamic write.
+The drop of 53.1 mV is 3.05 times the sampled sigma and 2.03 times the kit sigma of the static trip. The dynamic write is less sensitive to the cell's devices than the static trip, and at code 0 and 1.08 V the shift along the static sensitivities lands at the sampled 3-sigma level of the dynamic write. Elsewhere the same shift costs less: 25.0 mV at code 7 and 1.08 V, and about 31 mV at both codes at 0.70 V (Margin against supply below). The trim bench samples code 0 at 1.08 V alone, so we have no sampled sigma to hold those against.
 
 ### Bisection
 
@@ -141,7 +141,7 @@ The supply is bisected from 0.50 to 1.08 V in 9 steps (1.13 mV) at each code. Ea
 
 The margins at 690.3 mV, between the two Vmins, are VREF bisections from -0.10 to +0.10 V in 6 steps (3.1 mV). Code 7 lowers the write Vmin of the shifted cell by 27.2 mV (own row vmin_gain_mv, a stretch goal of 100 mV, unmet). Both Vmins hold the own rows vmin_code0_mv and vmin_code7_mv (at most 1080 mV, the specification's lowest supply). The cell fails before the timing at both codes, so the periphery is not what sets the write Vmin.
 
-The bench used 412 s of CPU at slow (247 s of wall time on two ngspice processes): 49 static trips, three flip-level bisections at 1.08 V, two supply bisections and two margin bisections.
+The bench used 394 s of CPU at slow (202 s of wall time on two ngspice processes): 50 static trips, two flip-level bisections and two single writes at 1.08 V, two supply bisections and two margin bisections. A run under heavier load on the same machine took 459 s.
 
 ### Margin against supply
 
