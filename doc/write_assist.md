@@ -96,7 +96,7 @@ The shift is one die, so it is found once at slow, 1.08 V, -40 C and kept at eve
 
 The shifted cell is a test condition of the bench, not of the product. The bench copies the extracted netlist and replaces the six devices on xc_x15_q and xc_x15_qb with bench-side lv devices that call the kit's PSP cards with delvto, factuo and the shifted W and L, because the kit's own subcircuits fix delvto at 0 outside its mismatch sections. With zero shifts the copy must be written at the highest level where the extracted netlist writes and not one bisection step above it, so both flip in the same step, or the bench fails.
 
-Sensitivities and shifts at slow (vmin bench, `signoff sim signoff/sram64x4.toml vmin --corner slow --samples 0`). The side is the storage node that the device drives; writing 1 pulls QB down through its access device. Parameters that move the trip by less than 0.1 mV a sigma are left out of the table but not out of the sum.
+Sensitivities and shifts at slow (vmin bench, `signoff sim signoff/sram64x4.toml vmin --corner slow --samples 0`). The side is the storage node that the device drives. Writing 1 pulls QB down through its access device. Parameters that move the trip by less than 0.1 mV a sigma are left out of the table but not out of the sum.
 
 | Device | Parameter | Sigma | Trip per sigma (mV) | Shift |
 |---|---|---|---|---|
@@ -116,7 +116,7 @@ Sensitivities and shifts at slow (vmin bench, `signoff sim signoff/sram64x4.toml
 | pull-down, Q | W | 4 nm | -0.52 | +0.24 nm |
 | pull-down, Q | L | 2 nm | -0.43 | +0.10 nm |
 
-A wider access device writes worse here, which fits the inverse narrow-width effect of the lv NMOS at 0.15 um (Bit cell, Read stability and leakage). The static trip falls from 313.5 to 235.2 mV with the shifts, which is 2.99 of the 26.2 mV kit sigma, so the trip is close to linear over the shift.
+A wider access device writes worse here, which fits the inverse narrow-width effect of the lv NMOS at 0.15 um (Bit cell, Read stability and leakage). The static trip falls from 313.5 to 235.2 mV with the shifts, which is 2.99 times the 26.2 mV kit sigma, so the trip is close to linear over the shift.
 
 The kit sigma of the static trip, 26.2 mV, is larger than the 17.4 mV that the trim bench samples for the dynamic flip level at code 0 (30 samples, every device of the column drawing its own mismatch). We checked the shift against the dynamic write with the wmargin bench's VREF bisection at 1.08 V and code 0 (8 steps, 3.1 mV):
 
@@ -141,7 +141,7 @@ The supply is bisected from 0.50 to 1.08 V in 9 steps (1.13 mV) at each code. Ea
 
 The margins at 690.3 mV, between the two Vmins, are VREF bisections from -0.10 to +0.10 V in 6 steps (3.1 mV). Code 7 lowers the write Vmin of the shifted cell by 27.2 mV (own row vmin_gain_mv, a stretch goal of 100 mV, unmet). Both Vmins hold the own rows vmin_code0_mv and vmin_code7_mv (at most 1080 mV, the specification's lowest supply). The cell fails before the timing at both codes, so the periphery is not what sets the write Vmin.
 
-The bench used 394 s of CPU at slow (202 s of wall time on two ngspice processes): 50 static trips, two flip-level bisections and two single writes at 1.08 V, two supply bisections and two margin bisections. A run under heavier load on the same machine took 459 s.
+The bench used 394 s of CPU at slow (202 s of wall time on two ngspice processes): 50 static trips, two flip-level bisections and two single writes at 1.08 V, two supply bisections and two margin bisections.
 
 ### Margin against supply
 
