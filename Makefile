@@ -65,7 +65,7 @@ crossings: generated gds
 # datasheet's plot
 .PHONY: vmin_sweep
 vmin_sweep: gds
-	$(SIGNOFF) sim signoff/sram64x4.toml vmin_sweep --corner slow --samples 0 --out build/vmin_sweep
+	$(SIGNOFF) sim sweeps/sweeps.toml vmin_sweep --corner slow --samples 0 --out build/vmin_sweep
 	cp build/vmin_sweep/spec/vmin_sweep/slow/vmin_sweep.csv build/vmin_sweep.csv
 
 # CPU time of each bench at typical, one thread; rsnm and wmargin have only mismatch rows, so they
