@@ -94,3 +94,8 @@ writetrip: gds
 	  $(SIGNOFF) sim signoff/sram64x4.toml writetrip_static --corner sf_cold --at temp=125 --at vdd=$$vdd --samples 0 || exit 1; \
 	  $(SIGNOFF) sim signoff/sram64x4.toml writetrip_dynamic --corner sf_cold --at temp=125 --at vdd=$$vdd --samples 0 || exit 1; \
 	done
+
+# The trim at a supply between the shifted far cell's write Vmins, where code 0 fails, at slow
+.PHONY: trim_low
+trim_low: gds
+	$(SIGNOFF) sim sweeps/sweeps.toml trim_low --corner slow --samples 0 --out build/trim_low

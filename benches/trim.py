@@ -79,17 +79,18 @@ def write_text(margins, spread, vdd, vref):
 PICK = ("picked_code", "first_pass", "no_guard", "no_pass")
 
 
-def pick(folder, parameters, guard):
-    """The controller's pick on the model in Icarus."""
+def pick(folder, parameters, guard, options=(), plusargs=()):
+    """The controller's pick on the model in Icarus; options go to iverilog, plusargs to vvp."""
     folder.mkdir(parents=True, exist_ok=True)
     simulation = folder / "trim_top.vvp"
     sources = [ROOT / "rtl" / "trimctl.sv", ROOT / "model" / "sram64x4_model.sv", ROOT / "benches" / "trim_top.sv"]
-    built = subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "tb"), "-s", "trim_top", "-P", f"trim_top.G={guard}", "-o", str(simulation)]
-                           + [str(source) for source in sources], capture_output=True, text=True)
+    built = subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "tb"), "-s", "trim_top", "-P", f"trim_top.G={guard}",
+                            *options, "-o", str(simulation)] + [str(source) for source in sources],
+                           capture_output=True, text=True)
     (folder / "compile.log").write_text(built.stdout + built.stderr)
     if built.returncode != 0:
         raise BenchError(f"iverilog failed in {folder}")
-    result = subprocess.run(["vvp", "-n", str(simulation), f"+sram64x4_params={parameters}"],
+    result = subprocess.run(["vvp", "-n", str(simulation), f"+sram64x4_params={parameters}", *plusargs],
                             cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / "run.log").write_text(log)

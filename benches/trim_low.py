@@ -1,0 +1,134 @@
+#!/usr/bin/env python3
+import math
+import os
+import resource
+import statistics
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import trim
+import vmin
+from model import BenchError, characterise, parameter_text
+
+ROOT = Path(__file__).resolve().parent.parent
+WORKERS = 4                          # ngspice runs at once, one thread each
+CODES = range(8)
+SAMPLES = 30                         # the wmargin and trim benches' seeds, 1 to 30
+SIGMA_CODE = 0                       # as the trim bench
+NOMINAL_WINDOW = (-0.16, 0.64)
+NOMINAL_STEPS = 8                    # 3.125 mV
+SAMPLE_HALF_WINDOW = 0.1
+SAMPLE_STEPS = 6                     # 3.125 mV
+CHECK_WINDOW = (-0.10, 0.10)
+CHECK_STEPS = 7                      # 1.56 mV
+GUARD = 5                            # the production guard step, from the trim bench at 1.08 V
+CLOCK_NS = 400.0                     # longer than the write at the low supply (vmin bench window)
+
+
+# AGREEMENT
+def uncertainty(spread, samples=SAMPLES):
+    """Standard error of 3 sigma estimated from the given number of samples."""
+    if samples < 2 or not spread > 0:
+        raise BenchError(f"no uncertainty for sigma {spread} from {samples} samples")
+    return 3 * spread / math.sqrt(2 * (samples - 1))
+
+
+def agreement(shifted_mv, nominal_mv, spread):
+    """Distance of the shifted cell's margin from the model's figure, nominal margin less 3 sigma,
+    in units of that figure's uncertainty; at most 1 agrees."""
+    return abs(shifted_mv - (nominal_mv - 3 * spread)) / uncertainty(spread)
+
+
+def middle_supply(vmin_low_code, vmin_high_code):
+    """The supply halfway between the write Vmins of code 0 and code 7, where code 0 fails."""
+    if not vmin_high_code < vmin_low_code:
+        raise BenchError(f"code 7 needs {vmin_high_code * 1000:.1f} mV and code 0 {vmin_low_code * 1000:.1f} mV, "
+                         "so no supply lies between them")
+    return round((vmin_low_code + vmin_high_code) / 2, 4)
+
+
+# RUNS
+def write_margin(bench, runner, label, supply, code, window, steps, header=None):
+    """Highest VREF that still writes the far cell, in mV, by the vmin bench's write deck."""
+    def trial(vref):
+        settings = {"supply": f"{supply:.6g}", "code": code, "tend": vmin.WINDOW, "vref": f"{vref:.6g}"}
+        name = f"{label}_{code}_{vref * 1000:.2f}"
+        return vmin.outcome(runner.ngspice(name, vmin.WRITE_DECK, vmin.WRITE_FIGURES, settings=settings,
+                                           header=header))
+    passing, _, _ = vmin.bisect(*window, steps, trial)
+    return 1000 * passing
+
+
+def main():
+    work, header, netlist, process, vdd, temp = vmin.environment()
+    if (process, vdd, temp) != vmin.DIE:
+        raise BenchError(f"the shifted cell is found at {vmin.DIE}, not at {process}, {vdd} V, {temp} C")
+    bench = vmin.Bench(work, header, netlist)
+    pool = ThreadPoolExecutor(WORKERS)
+
+    # SHIFTED CELL AND ITS VMINS
+    values, kit_sigma = vmin.shifted_cell(bench)
+    shifted = bench.shifted_column("cells_shifted", values)
+    vmins = dict(zip(vmin.CODES, pool.map(lambda code: bench.vmin(shifted, "shifted", code)[0], vmin.CODES)))
+    supply = middle_supply(vmins[vmin.CODES[0]], vmins[vmin.CODES[-1]])
+
+    # NOMINAL MARGINS AND SIGMA AT THAT SUPPLY
+    margins = list(pool.map(lambda code: write_margin(bench, bench.column, "nominal", supply, code,
+                                                      NOMINAL_WINDOW, NOMINAL_STEPS), CODES))
+    centre = margins[SIGMA_CODE] / 1000
+    sample_window = (round(centre - SAMPLE_HALF_WINDOW, 6), round(centre + SAMPLE_HALF_WINDOW, 6))
+    text = Path(header).read_text()
+    levels = list(pool.map(lambda seed: write_margin(bench, bench.column, f"sample_{seed}", supply, SIGMA_CODE,
+                                                     sample_window, SAMPLE_STEPS, trim.mismatch_header(text, seed)),
+                           range(1, SAMPLES + 1)))
+    spread = trim.sigma(levels)
+
+    # PICK ON THE MODEL
+    # Reads stay at the characterised supply, where the read path holds its split; the writes run
+    # at the low supply with the margins of this bench.
+    parameters_values, _ = characterise(bench.column, ROOT / "benches" / "timing.sp")
+    parameters = work / "low.params"
+    parameters.write_text(parameter_text(parameters_values, os.environ.get("SIGNOFF_CORNER", "slow"))
+                          + trim.write_text(margins, spread, supply, 0.0))
+    picked = trim.pick(work / "icarus_low", parameters, GUARD,
+                       [f"-Ptrim_top.CLOCK_NS={CLOCK_NS}", f"-Ptrim_top.OUTPUT_DELAY_NS={CLOCK_NS / 2}"],
+                       [f"+write_vdd={supply:.6g}"])
+    first = picked["first_pass"]
+
+    # SHIFTED CELL AT THE FIRST PASS AND THE CODE BELOW
+    if not 1 <= first <= 7:
+        raise BenchError(f"the model's first pass at {supply * 1000:.1f} mV is {first}, so there is no code below it")
+    checked = (first - 1, first)
+    shifted_margins = dict(zip(checked, pool.map(
+        lambda code: write_margin(bench, shifted, "shifted", supply, code, CHECK_WINDOW, CHECK_STEPS), checked)))
+    pool.shutdown()
+
+    for code, margin in enumerate(margins):
+        print(f"low_margin_mv_{code} = {margin:.2f}")
+    print(f"vmin_code0_mv = {vmins[vmin.CODES[0]] * 1000:.1f}")
+    print(f"vmin_code7_mv = {vmins[vmin.CODES[-1]] * 1000:.1f}")
+    print(f"low_supply_mv = {supply * 1000:.1f}")
+    print(f"low_sigma_mv = {spread:.2f}")
+    print(f"low_sigma_mean_mv = {statistics.mean(levels):.2f}")
+    print(f"kit_sigma_mv = {kit_sigma:.2f}")
+    print(f"low_uncertainty_mv = {uncertainty(spread):.2f}")
+    print(f"low_first_pass = {first}")
+    print(f"low_picked_code = {picked['picked_code']}")
+    print(f"low_no_guard = {picked['no_guard']}")
+    for code, label in zip(checked, ("below", "first")):
+        model_mv = margins[code] - 3 * spread
+        print(f"low_model_{label}_mv = {model_mv:.2f}")
+        print(f"low_shifted_{label}_mv = {shifted_margins[code]:.2f}")
+        print(f"low_agreement_{label} = {agreement(shifted_margins[code], margins[code], spread):.3f}")
+    print(f"low_first_writes = {int(shifted_margins[first] > 0)}")
+    print(f"low_below_fails = {int(shifted_margins[first - 1] < 0)}")
+    print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, OSError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)
