@@ -18,8 +18,8 @@ SAMPLES = 30                         # the wmargin and trim benches' seeds, 1 to
 SIGMA_CODE = 0                       # as the trim bench
 NOMINAL_WINDOW = (-0.16, 0.64)
 NOMINAL_STEPS = 8                    # 3.125 mV
-SAMPLE_HALF_WINDOW = 0.1
-SAMPLE_STEPS = 6                     # 3.125 mV
+SAMPLE_WINDOW = (-0.25, 0.15)        # about the nominal flip level of the sigma code
+SAMPLE_STEPS = 8                     # 1.56 mV
 CHECK_WINDOW = (-0.10, 0.10)
 CHECK_STEPS = 7                      # 1.56 mV
 GUARD = 5                            # the production guard step, from the trim bench at 1.08 V
@@ -27,17 +27,17 @@ CLOCK_NS = 400.0                     # longer than the write at the low supply (
 
 
 # AGREEMENT
-def uncertainty(spread, samples=SAMPLES):
+def uncertainty(spread, samples):
     """Standard error of 3 sigma estimated from the given number of samples."""
     if samples < 2 or not spread > 0:
         raise BenchError(f"no uncertainty for sigma {spread} from {samples} samples")
     return 3 * spread / math.sqrt(2 * (samples - 1))
 
 
-def agreement(shifted_mv, nominal_mv, spread):
+def agreement(shifted_mv, nominal_mv, spread, samples):
     """Distance of the shifted cell's margin from the model's figure, nominal margin less 3 sigma,
     in units of that figure's uncertainty; at most 1 agrees."""
-    return abs(shifted_mv - (nominal_mv - 3 * spread)) / uncertainty(spread)
+    return abs(shifted_mv - (nominal_mv - 3 * spread)) / uncertainty(spread, samples)
 
 
 def middle_supply(vmin_low_code, vmin_high_code):
@@ -50,14 +50,29 @@ def middle_supply(vmin_low_code, vmin_high_code):
 
 # RUNS
 def write_margin(bench, runner, label, supply, code, window, steps, header=None):
-    """Highest VREF that still writes the far cell, in mV, by the vmin bench's write deck."""
+    """Highest VREF that still writes the far cell, in mV, by the vmin bench's write deck. None when
+    the access itself fails at the easy end of the window, so the cell is never tried."""
     def trial(vref):
         settings = {"supply": f"{supply:.6g}", "code": code, "tend": vmin.WINDOW, "vref": f"{vref:.6g}"}
         name = f"{label}_{code}_{vref * 1000:.2f}"
         return vmin.outcome(runner.ngspice(name, vmin.WRITE_DECK, vmin.WRITE_FIGURES, settings=settings,
                                            header=header))
+    easiest = min(window)
+    first = trial(easiest)
+    if first == "timing":
+        return None
+    if first != "written":
+        raise BenchError(f"{label}: the far cell was not written at code {code} with VREF at {easiest} V")
     passing, _, _ = vmin.bisect(*window, steps, trial)
     return 1000 * passing
+
+
+def complete(levels):
+    """The flip levels of the samples whose access completed; at least two are needed."""
+    found = [level for level in levels if level is not None]
+    if len(found) < 2:
+        raise BenchError(f"only {len(found)} of {len(levels)} samples completed an access")
+    return found
 
 
 def main():
@@ -76,13 +91,18 @@ def main():
     # NOMINAL MARGINS AND SIGMA AT THAT SUPPLY
     margins = list(pool.map(lambda code: write_margin(bench, bench.column, "nominal", supply, code,
                                                       NOMINAL_WINDOW, NOMINAL_STEPS), CODES))
+    if None in margins:
+        raise BenchError(f"the access of the nominal column does not complete at {supply * 1000:.1f} mV")
     centre = margins[SIGMA_CODE] / 1000
-    sample_window = (round(centre - SAMPLE_HALF_WINDOW, 6), round(centre + SAMPLE_HALF_WINDOW, 6))
+    sample_window = (round(centre + SAMPLE_WINDOW[0], 6), round(centre + SAMPLE_WINDOW[1], 6))
     text = Path(header).read_text()
-    levels = list(pool.map(lambda seed: write_margin(bench, bench.column, f"sample_{seed}", supply, SIGMA_CODE,
-                                                     sample_window, SAMPLE_STEPS, trim.mismatch_header(text, seed)),
-                           range(1, SAMPLES + 1)))
-    spread = trim.sigma(levels)
+    # A sample whose control does not complete an access at this supply says nothing of its cell;
+    # such samples are counted and left out of sigma.
+    sampled = list(pool.map(lambda seed: write_margin(bench, bench.column, f"sample_{seed}", supply, SIGMA_CODE,
+                                                      sample_window, SAMPLE_STEPS, trim.mismatch_header(text, seed)),
+                            range(1, SAMPLES + 1)))
+    levels = complete(sampled)
+    spread = statistics.stdev(levels)
 
     # PICK ON THE MODEL
     # Reads stay at the characterised supply, where the read path holds its split; the writes run
@@ -102,6 +122,8 @@ def main():
     checked = (first - 1, first)
     shifted_margins = dict(zip(checked, pool.map(
         lambda code: write_margin(bench, shifted, "shifted", supply, code, CHECK_WINDOW, CHECK_STEPS), checked)))
+    if None in shifted_margins.values():
+        raise BenchError(f"the access of the shifted column does not complete at {supply * 1000:.1f} mV")
     pool.shutdown()
 
     for code, margin in enumerate(margins):
@@ -110,9 +132,11 @@ def main():
     print(f"vmin_code7_mv = {vmins[vmin.CODES[-1]] * 1000:.1f}")
     print(f"low_supply_mv = {supply * 1000:.1f}")
     print(f"low_sigma_mv = {spread:.2f}")
+    print(f"low_sigma_samples = {len(levels)}")
+    print(f"low_timing_failures = {SAMPLES - len(levels)}")
     print(f"low_sigma_mean_mv = {statistics.mean(levels):.2f}")
     print(f"kit_sigma_mv = {kit_sigma:.2f}")
-    print(f"low_uncertainty_mv = {uncertainty(spread):.2f}")
+    print(f"low_uncertainty_mv = {uncertainty(spread, len(levels)):.2f}")
     print(f"low_first_pass = {first}")
     print(f"low_picked_code = {picked['picked_code']}")
     print(f"low_no_guard = {picked['no_guard']}")
@@ -120,7 +144,7 @@ def main():
         model_mv = margins[code] - 3 * spread
         print(f"low_model_{label}_mv = {model_mv:.2f}")
         print(f"low_shifted_{label}_mv = {shifted_margins[code]:.2f}")
-        print(f"low_agreement_{label} = {agreement(shifted_margins[code], margins[code], spread):.3f}")
+        print(f"low_agreement_{label} = {agreement(shifted_margins[code], margins[code], spread, len(levels)):.3f}")
     print(f"low_first_writes = {int(shifted_margins[first] > 0)}")
     print(f"low_below_fails = {int(shifted_margins[first - 1] < 0)}")
     print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
