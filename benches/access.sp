@@ -23,7 +23,7 @@ RRA3 high ra3 200
 RRA2 high ra2 200
 RRA1 high ra1 200
 RA0 ra0source a0 200
-XLA0 lopen a0 ra0 vdd 0 inlatch
+XLA0 lopen lopenb a0 ra0 vdd 0 inlatch
 RCA1 low ca1 200
 RCA0 low ca0 200
 RD low d 200

@@ -27,7 +27,7 @@ CCA1 ca1 0 5f
 CCA0 ca0 0 5f
 
 * CONTROL
-XC clk cen wen preb wlen csen we boost sae lopen vdd 0 ctrl
+XC clk cen wen preb wlen csen we boost sae lopen lopenb vdd 0 ctrl
 
 * NEXT STAGES
 * The data lines of the sense amplifier hold a full split, so it resolves as in a read.
@@ -42,7 +42,7 @@ RBL high bl 200
 RBLB high blb 200
 RPDL high pdl 200
 RPDLB high pdlb 200
-XLA lopen low latched vdd 0 inlatch
+XLA lopen lopenb low latched vdd 0 inlatch
 
 * LOADS OF THE REST OF THE MACRO
 * As in the access bench: the three other data bits, this bit's undrawn columns and the wires.
@@ -54,7 +54,8 @@ CSAE sae 0 31.4f
 CPREB preb 0 41.7f
 CWE we 0 23.2f
 CBOOST boost 0 20.0f
-CLOPEN lopen 0 29f
+CLOPEN lopen 0 17.6f
+CLOPENB lopenb 0 12.8f
 CLATCHED latched 0 5f
 CWL0 wl0 0 12.9f
 CWL1 wl1 0 12.9f

@@ -6,11 +6,12 @@ Setup, hold, minimum clock phases, shortest cycle and CLK to Q of sram64x4
 
 * RUN PARAMETERS
 * CLK rises through 50% at tclk, stays high for high_phase and low for low_phase, then rises
-* again. Every moving input crosses 50% from its old to its new level at move. circuit 1 is the
+* again. The rising edge of the setup and hold searches takes setup_clk_edge or hold_clk_edge
+* from 0 to VDD, and every other CLK edge 100 ps. Every moving input crosses 50% from its old to its new level at move. circuit 1 is the
 * control path alone, circuit 2 the write column with its read path. The control block sets the
 * sources with alter between runs, so these defaults serve only the operating point.
 .param circuit=1 held=0
-.param tclk=1n high_phase=100n low_phase=100n move=10n
+.param tclk=1n high_phase=100n low_phase=100n move=10n setup_clk_edge=100p hold_clk_edge=300p
 .param cen_old=1 cen_new=1 wen_old=1 wen_new=1 a5_old=1 a5_new=1 a2_old=1 a2_new=1 d_old=1 d_new=1
 .param far_q=0 rest_q=0 q_start=1
 
@@ -21,6 +22,8 @@ VDD vdd 0 {vdd}
 VCLK clksource 0 pwl(0 0 {tclk-50p} 0 {tclk+50p} {vdd} {tclk+high_phase-50p} {vdd} {tclk+high_phase+50p} 0
 + {tclk+high_phase+low_phase-50p} 0 {tclk+high_phase+low_phase+50p} {vdd})
 RCLK clksource clk 200
+VSETUPEDGE setup_edge 0 {setup_clk_edge}   $ carries the parameter into the control block
+VHOLDEDGE hold_edge 0 {hold_clk_edge}   $ carries the parameter into the control block
 
 * MOVING INPUTS AND THEIR LATCHES
 * A5 and A2 feed the two predecoders (RA3 and RA0), so the address picks row 15, 14, 7 or 6 of
@@ -40,11 +43,11 @@ CWENPIN wen_pin 0 2f
 CA5PIN a5_pin 0 2f
 CA2PIN a2_pin 0 2f
 CDPIN d_pin 0 2f
-XLC lopen cen_pin cen vdd 0 inlatch
-XLW lopen wen_pin wen vdd 0 inlatch
-XLA5 lopen a5_pin ra3 vdd 0 inlatch
-XLA2 lopen a2_pin ra0 vdd 0 inlatch
-XLD lopen d_pin d vdd 0 inlatch
+XLC lopen lopenb cen_pin cen vdd 0 inlatch
+XLW lopen lopenb wen_pin wen vdd 0 inlatch
+XLA5 lopen lopenb a5_pin ra3 vdd 0 inlatch
+XLA2 lopen lopenb a2_pin ra0 vdd 0 inlatch
+XLD lopen lopenb d_pin d vdd 0 inlatch
 CCEN cen 0 5f
 CWEN wen 0 5f
 CRA3 ra3 0 5f
@@ -70,7 +73,7 @@ CCA0 ca0 0 5f
 * cell on each word line, 0.4 fF; a mux leg on SEL and SELB, 1.5 and 1.7 fF; a write driver on WE,
 * 3.8 fF; a bank on BOOST, 3.0 fF; a sense amplifier on SAE, 7.8 fF; a column and the data-line
 * precharge on PREB, 4.0 fF). D carries the write driver's two input gates, about 2.5 fF.
-XC clk cen wen preb wlen csen we boost sae lopen vdd 0 ctrl
+XC clk cen wen preb wlen csen we boost sae lopen lopenb vdd 0 ctrl
 XR ra3 ra2 ra1 ra0 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 rowdec
 XD ca1 ca0 csen sel0 sel1 sel2 sel3 selb0 selb1 selb2 selb3 vdd 0 coldec
 CWL0 wl0 0 13.3f
@@ -101,13 +104,14 @@ CWE we 0 23.2f
 CBOOST boost 0 20.0f
 CSAE sae 0 39.2f
 CPREB preb 0 45.7f
-CLOPEN lopen 0 20.5f   $ seven more latches and 8 fF of wire
+CLOPEN lopen 0 13.6f   $ seven more latches and 8 fF of wire
+CLOPENB lopenb 0 10.8f   $ seven more latches and 8 fF of wire
 CDRIVER d 0 2.5f
 .ic v(xc.act)=0 v(xc.s1)={vdd} v(xc.m2)={vdd} v(xc.m1)=0
 .else
 * WRITE COLUMN AND READ PATH
-* wcolumn.inc lumps the gates of all twelve latches into its 29 fF on LOPEN, so the control block
-* takes the five real ones off with alter after every reset (20.5 fF).
+* wcolumn.inc lumps the gates of all twelve latches into its 17.6 fF on LOPEN and 12.8 fF on
+* LOPENB, so the control block takes the five real ones off with alter after every reset.
 VT2 t2 0 {trim2*vdd}
 VT1 t1 0 {trim1*vdd}
 VT0 t0 0 {trim0*vdd}
@@ -130,8 +134,13 @@ save clk lopen cen wen ra0 d we boost sae q
 save wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 save xc.idle xw.xc_x15_q xw.xc_x15_qb xw.xc_x14_q xw.xc_x14_qb
 set steps = 6
+set edgesteps = 5
 set tstep = 100p
 let supply = @vdd[dc]
+let value = @vsetupedge[dc]
+set setupedge = "$&value"
+let value = @vholdedge[dc]
+set holdedge = "$&value"
 set rail = "$&supply"
 let value = supply/2
 set half = "$&value"
@@ -205,8 +214,8 @@ foreach job 1 2 3 4 5 6 7 8 9 10
   set opnew = 1
   set rowold = 15
   set opold = 1
-  set bottom = -0.16
-  set top = 0.16
+  set bottom = -0.04
+  set top = 0.12
 
   * ONE EDGE ON THE CONTROL PATH
   * Each run tells whether the new level was taken (setup passes) and whether the old one was
@@ -287,7 +296,8 @@ foreach job 1 2 3 4 5 6 7 8 9 10
       alterparam rest_q = $other
       alterparam q_start = $other
       reset
-      alter clopen = 20.5e-15
+      alter clopen = 13.6e-15
+      alter clopenb = 10.8e-15
       alter @vclk[pwl] = [ 0 0 0.95e-9 0 1.05e-9 $rail ]
       alter @vwen[pwl] = [ 0 0 ]
       tran $tstep 5n
@@ -321,7 +331,8 @@ foreach job 1 2 3 4 5 6 7 8 9 10
     alterparam far_q = 0
     alterparam q_start = 1
     reset
-    alter clopen = 20.5e-15
+    alter clopen = 13.6e-15
+    alter clopenb = 10.8e-15
   end
   if $job = 10
     set kind = 5
@@ -343,10 +354,10 @@ foreach job 1 2 3 4 5 6 7 8 9 10
   if ($kind = 1) | ($kind = 4)
     set joint = 1
   end
-  * The two bounds of A part after the first runs, so each would get only half of them.
+  * The setup and the hold bound have their own runs, setup first, since their CLK edges differ.
   set runs = $steps
-  if $job = 5
-    let value = $steps + 2
+  if $joint = 1
+    let value = 2*$edgesteps
     set runs = "$&value"
   end
   set run = 0
@@ -354,12 +365,15 @@ foreach job 1 2 3 4 5 6 7 8 9 10
     let value = $run + 1
     set run = "$&value"
     * NEXT POINT
+    set edge = 100e-12
     if $joint = 1
-      let width = ($setfail - $setpass) - ($holdpass - $holdfail)
-      if width ge 0
-        let point = ($setpass + $setfail)/2
-      else
+      set search = setup
+      let point = ($setpass + $setfail)/2
+      set edge = $setupedge
+      if $run gt $edgesteps
+        set search = hold
         let point = ($holdfail + $holdpass)/2
+        set edge = $holdedge
       end
       let value = $tclk + point*1e-9
       set move = "$&value"
@@ -407,8 +421,8 @@ foreach job 1 2 3 4 5 6 7 8 9 10
     * CLK starts low, or high for the minimum low phase, whose first edge is then a falling one.
     * A phase under 0.1 ns is a runt pulse with the same 100 ps edges, so it still crosses 50% at
     * both of its ends.
-    let e0 = $tclk - 50e-12
-    let e1 = $tclk + 50e-12
+    let e0 = $tclk - $edge/2
+    let e1 = $tclk + $edge/2
     let e2 = $tclk + $hphase - 50e-12
     let e3 = $tclk + $hphase + 50e-12
     let e4 = $second - 50e-12
@@ -559,7 +573,7 @@ foreach job 1 2 3 4 5 6 7 8 9 10
 
     * BOUNDS
     if $joint = 1
-      if ($point gt $setpass) & ($point lt $setfail)
+      if $search = setup
         if $newgood = 1
           set setpass = $point
           set newseen = 1
@@ -567,8 +581,7 @@ foreach job 1 2 3 4 5 6 7 8 9 10
           set setfail = $point
           set newfail = 1
         end
-      end
-      if ($point gt $holdfail) & ($point lt $holdpass)
+      else
         if $oldgood = 1
           set holdpass = $point
           set oldseen = 1
@@ -577,7 +590,7 @@ foreach job 1 2 3 4 5 6 7 8 9 10
           set oldfail = 1
         end
       end
-      echo "job $job, move $point ns after CLK: new level taken $newgood, old level kept $oldgood"
+      echo "job $job, $search run, CLK edge $edge s, move $point ns after CLK: new level taken $newgood, old level kept $oldgood"
     else
       if $good = 1
         set top = $point

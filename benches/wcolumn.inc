@@ -3,7 +3,7 @@
 * amplifier. The other three mux legs of the data bit load the data lines; their bit lines sit at
 * VDD, as precharged columns do. The row address ra3 to ra0, the way address ca1 and ca0, the
 * write reference vref, the data d and the trim pins t0 to t2 come from the deck.
-XC clk cen wen preb wlen csen we boost sae lopen vdd 0 ctrl
+XC clk cen wen preb wlen csen we boost sae lopen lopenb vdd 0 ctrl
 XR ra3 ra2 ra1 ra0 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 rowdec
 XD ca1 ca0 csen sel0 sel1 sel2 sel3 selb0 selb1 selb2 selb3 vdd 0 coldec
 XW bl blb wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 preb dl dlb sel0 selb0 d we boost t0 t1 t2 vref vdd 0 wcol
@@ -18,8 +18,9 @@ XSA sae dl dlb q vdd 0 sa
 * Every other line carries the gate charge of the three other data bits and of this bit's three
 * undrawn columns, taken per unit from a 100 ps ramp at typical (0.39 fF a cell on its word line,
 * 7.8 fF an SAE input, 9.4 fF of precharge gates a data bit of which 1.8 fF a column, 1.5 and
-* 1.7 fF a mux leg on SEL and SELB, 3.8 fF a write driver on WE, 3.0 fF a write column on BOOST,
-* 1.7 fF an input latch on LOPEN), plus the macro's wire (word lines 7 fF, control lines 8 fF).
+* 1.7 fF a mux leg on SEL and SELB, 3.8 fF a write driver on WE, 3.0 fF a write column on BOOST),
+* plus the macro's wire (word lines 7 fF, control lines 8 fF). An input latch puts 0.8 fF on LOPEN
+* and 0.4 fF on LOPENB, scaled by gate width from the 1.26 fF/um measured on an earlier latch.
 CDL dl 0 3f
 CDLB dlb 0 3f
 CQ q 0 10f
@@ -43,7 +44,8 @@ CSAE sae 0 31.4f
 CPREB preb 0 41.7f
 CWE we 0 19.4f
 CBOOST boost 0 17.0f
-CLOPEN lopen 0 29f
+CLOPEN lopen 0 17.6f
+CLOPENB lopenb 0 12.8f
 CSEL0 sel0 0 12.5f
 CSEL1 sel1 0 12.5f
 CSEL2 sel2 0 12.5f

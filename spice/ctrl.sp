@@ -1,6 +1,6 @@
-.subckt ctrl CLK CEN WEN PREB WLEN CSEN WE BOOST SAE LOPEN VDD VSS
+.subckt ctrl CLK CEN WEN PREB WLEN CSEN WE BOOST SAE LOPEN LOPENB VDD VSS
 * CLOCK BUFFER
-XC1 CLK CKB VDD VSS inv wn=0.3u wp=0.6u   $ the pin also drives the latch-enable NOR, about 6 fF in all
+XC1 CLK CKB VDD VSS inv wn=0.3u wp=0.6u   $ the pin also drives the latch enables, about 6 fF in all
 XC2 CKB CK VDD VSS inv wn=0.3u wp=0.6u   $ four transmission gates only
 
 * START FLIP-FLOP
@@ -71,7 +71,11 @@ XBI IDLE BUSY VDD VSS inv
 XPR1 IDLE PREB VDD VSS inv wn=1.2u wp=2.4u   $ 32 bit-line and 8 data-line precharge gates, about 40 fF
 
 * LATCH ENABLE
-* The latches close straight from the CLK pin, ahead of the start flip-flop, so the hold time is
-* one gate delay. They open once CLK is low and the access is over.
-XLO CLK BUSY LOPEN VDD VSS nor2 wn=0.9u wp=2.4u   $ twelve latches and 60 um of wire, about 30 fF
+* The latches close straight from the CLK pin, ahead of the start flip-flop, and open once CLK
+* is low and the access is over. LOPEN falls one gate after CLK and LOPENB rises two gates after
+* it, which the latch's input gate makes up for. The CLK inputs of XLO and XLK switch at VDD/2 at
+* typical, so a slow CLK edge moves the closing less.
+XLO CLK BUSY LOPEN VDD VSS nor2 wn=1.0u wp=2.0u   $ twelve latches and 60 um of wire, about 18 fF
+XLK CLK CKL VDD VSS inv wn=0.6u wp=0.9u   $ drives XLB alone
+XLB CKL IDLE LOPENB VDD VSS nand2 wn=2.4u wp=4.0u   $ twelve latches and 60 um of wire, about 13 fF
 .ends ctrl

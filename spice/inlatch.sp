@@ -1,12 +1,12 @@
-.subckt inlatch LOPEN D Q VDD VSS
-XIO LOPEN LOPENB VDD VSS inv wn=0.3u wp=0.6u   $ two gate pairs
-
+.subckt inlatch LOPEN LOPENB D Q VDD VSS
 * INPUT GATE
-MNI D LOPEN X VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u   $ pin load kept small
-MPI D LOPENB X VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ same as MNI
+* Both gates come from ctrl and switch together. The narrow PMOS and the high threshold of XI1
+* make a rising input need as long as a falling one to set the latch.
+MNI D LOPEN X VSS sg13_lv_nmos w=0.45u l=0.13u ad=0.153p as=0.153p pd=1.58u ps=1.58u   $ falling inputs taken as late as rising ones
+MPI D LOPENB X VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ minimum, see above
 
 * STORAGE
-XI1 X Y VDD VSS inv wn=0.3u wp=0.6u   $ drives the keeper and the output stage
+XI1 X Y VDD VSS inv wn=0.3u wp=0.9u   $ switching point above VDD/2, see above
 XIF Y Z VDD VSS inv wn=0.15u wp=0.15u l=0.25u   $ weak keeper, never fights the input gate
 MNF Z LOPENB X VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ keeper gate, minimum
 MPF Z LOPEN X VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u   $ keeper gate, minimum

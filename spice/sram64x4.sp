@@ -2,21 +2,21 @@
 * so 8 fF each. Latch outputs run about 40 um to the decoders and the control, 5 fF each.
 .subckt sram64x4 CLK CEN WEN A5 A4 A3 A2 A1 A0 D3 D2 D1 D0 TRIM2 TRIM1 TRIM0 Q3 Q2 Q1 Q0 VDD VSS
 * INPUT LATCHES
-XLA5 LOPEN A5 RA3 VDD VSS inlatch
-XLA4 LOPEN A4 RA2 VDD VSS inlatch
-XLA3 LOPEN A3 RA1 VDD VSS inlatch
-XLA2 LOPEN A2 RA0 VDD VSS inlatch
-XLA1 LOPEN A1 CA1 VDD VSS inlatch
-XLA0 LOPEN A0 CA0 VDD VSS inlatch
-XLD3 LOPEN D3 DI3 VDD VSS inlatch
-XLD2 LOPEN D2 DI2 VDD VSS inlatch
-XLD1 LOPEN D1 DI1 VDD VSS inlatch
-XLD0 LOPEN D0 DI0 VDD VSS inlatch
-XLW LOPEN WEN WENL VDD VSS inlatch
-XLC LOPEN CEN CENL VDD VSS inlatch
+XLA5 LOPEN LOPENB A5 RA3 VDD VSS inlatch
+XLA4 LOPEN LOPENB A4 RA2 VDD VSS inlatch
+XLA3 LOPEN LOPENB A3 RA1 VDD VSS inlatch
+XLA2 LOPEN LOPENB A2 RA0 VDD VSS inlatch
+XLA1 LOPEN LOPENB A1 CA1 VDD VSS inlatch
+XLA0 LOPEN LOPENB A0 CA0 VDD VSS inlatch
+XLD3 LOPEN LOPENB D3 DI3 VDD VSS inlatch
+XLD2 LOPEN LOPENB D2 DI2 VDD VSS inlatch
+XLD1 LOPEN LOPENB D1 DI1 VDD VSS inlatch
+XLD0 LOPEN LOPENB D0 DI0 VDD VSS inlatch
+XLW LOPEN LOPENB WEN WENL VDD VSS inlatch
+XLC LOPEN LOPENB CEN CENL VDD VSS inlatch
 
 * CONTROL AND DECODE
-XCT CLK CENL WENL PREB WLEN CSEN WE BOOST SAE LOPEN VDD VSS ctrl
+XCT CLK CENL WENL PREB WLEN CSEN WE BOOST SAE LOPEN LOPENB VDD VSS ctrl
 XRD RA3 RA2 RA1 RA0 WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD VSS rowdec
 XCD CA1 CA0 CSEN SEL0 SEL1 SEL2 SEL3 SELB0 SELB1 SELB2 SELB3 VDD VSS coldec
 
@@ -30,6 +30,7 @@ CWE WE VSS 8f
 CBOOST BOOST VSS 8f
 CSAE SAE VSS 8f
 CLOPEN LOPEN VSS 8f
+CLOPENB LOPENB VSS 8f
 CSEL0 SEL0 VSS 8f
 CSEL1 SEL1 VSS 8f
 CSEL2 SEL2 VSS 8f
