@@ -5,7 +5,7 @@ PYTHON ?= python3
 export PDK_ROOT ?= /opt/pdk
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: pattern test unit signoff generated gds png plots corners crossings writetrip benchmark clean
+.PHONY: pattern test unit signoff generated gds png plots corners crossings writetrip benchmark timing-table clean
 
 # MAIN JOB
 pattern: generated
@@ -60,6 +60,16 @@ crossings: generated gds
 	printf '%s\n' $(CROSSINGS) | tr ',' ' ' | xargs -P 3 -n 3 sh -c \
 	  '$(SIGNOFF) sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $$0 --at temp=$$1 --at vdd=$$2 \
 	   --samples 3 -j 1 --out build/crossings/$$0 > build/crossings/$$0.log 2>&1; echo "$$0: exit $$?"'
+
+# Setup and hold of every input class against the CLK edge, two runs at a time, about 45 minutes
+TABLE_CORNERS ?= slow,fast,sf_cold
+TABLE_EDGES ?= 100p,200p,300p
+timing-table: generated gds
+	mkdir -p build
+	-$(SIGNOFF) sim signoff/sram64x4.toml timing --corner $(TABLE_CORNERS) --at clk_edge=$(TABLE_EDGES) \
+	  -j 2 --out build/timing_table > build/timing_table.log 2>&1
+	$(PYTHON) benches/timing_table.py build/timing_table/spec/values.csv $(TABLE_CORNERS) $(TABLE_EDGES) \
+	  build/timing_table.md
 
 # CPU time of each bench at typical, one thread; rsnm and wmargin have only mismatch rows, so they
 # run two samples and their time is for both

@@ -7,11 +7,11 @@ Setup, hold, minimum clock phases, shortest cycle and CLK to Q of sram64x4
 * RUN PARAMETERS
 * CLK rises through 50% at tclk, stays high for high_phase and low for low_phase, then rises
 * again. The rising edge of the setup and hold searches takes setup_clk_edge or hold_clk_edge
-* from 0 to VDD, and every other CLK edge 100 ps. Every moving input crosses 50% from its old to its new level at move. circuit 1 is the
+* from 0 to VDD, or clk_edge for both where it is set, and every other CLK edge 100 ps. Every moving input crosses 50% from its old to its new level at move. circuit 1 is the
 * control path alone, circuit 2 the write column with its read path. The control block sets the
 * sources with alter between runs, so these defaults serve only the operating point.
 .param circuit=1 held=0
-.param tclk=1n high_phase=100n low_phase=100n move=10n setup_clk_edge=100p hold_clk_edge=300p
+.param tclk=1n high_phase=100n low_phase=100n move=10n setup_clk_edge=100p hold_clk_edge=300p clk_edge=0
 .param cen_old=1 cen_new=1 wen_old=1 wen_new=1 a5_old=1 a5_new=1 a2_old=1 a2_new=1 d_old=1 d_new=1
 .param far_q=0 rest_q=0 q_start=1
 
@@ -22,8 +22,8 @@ VDD vdd 0 {vdd}
 VCLK clksource 0 pwl(0 0 {tclk-50p} 0 {tclk+50p} {vdd} {tclk+high_phase-50p} {vdd} {tclk+high_phase+50p} 0
 + {tclk+high_phase+low_phase-50p} 0 {tclk+high_phase+low_phase+50p} {vdd})
 RCLK clksource clk 200
-VSETUPEDGE setup_edge 0 {setup_clk_edge}   $ carries the parameter into the control block
-VHOLDEDGE hold_edge 0 {hold_clk_edge}   $ carries the parameter into the control block
+VSETUPEDGE setup_edge 0 {clk_edge > 0 ? clk_edge : setup_clk_edge}   $ carries the edge into the control block
+VHOLDEDGE hold_edge 0 {clk_edge > 0 ? clk_edge : hold_clk_edge}   $ carries the edge into the control block
 
 * MOVING INPUTS AND THEIR LATCHES
 * A5 and A2 feed the two predecoders (RA3 and RA0), so the address picks row 15, 14, 7 or 6 of
@@ -134,7 +134,7 @@ save clk lopen cen wen ra0 d we boost sae q
 save wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 save xc.idle xw.xc_x15_q xw.xc_x15_qb xw.xc_x14_q xw.xc_x14_qb
 set steps = 6
-set edgesteps = 5
+set edgesteps = 4
 set tstep = 100p
 let supply = @vdd[dc]
 let value = @vsetupedge[dc]
@@ -214,8 +214,8 @@ foreach job 1 2 3 4 5 6 7 8 9 10
   set opnew = 1
   set rowold = 15
   set opold = 1
-  set bottom = -0.04
-  set top = 0.12
+  set bottom = -0.16
+  set top = 0.16
 
   * ONE EDGE ON THE CONTROL PATH
   * Each run tells whether the new level was taken (setup passes) and whether the old one was
@@ -350,6 +350,18 @@ foreach job 1 2 3 4 5 6 7 8 9 10
   set setfail = $top
   set holdfail = $bottom
   set holdpass = $top
+  if ($kind = 1) | ($kind = 4)
+    * The setup and hold ranges move with their CLK edge, since a slower edge closes the latches
+    * later (0.2 to 0.4 ns per ns of edge from fast to slow).
+    let value = -0.03 + 0.3*($setupedge*1e9 - 0.1)
+    set setpass = "$&value"
+    let value = $setpass + 0.08
+    set setfail = "$&value"
+    let value = -0.03 + 0.3*($holdedge*1e9 - 0.1)
+    set holdfail = "$&value"
+    let value = $holdfail + 0.08
+    set holdpass = "$&value"
+  end
   set joint = 0
   if ($kind = 1) | ($kind = 4)
     set joint = 1
@@ -367,11 +379,11 @@ foreach job 1 2 3 4 5 6 7 8 9 10
     * NEXT POINT
     set edge = 100e-12
     if $joint = 1
-      set search = setup
+      set setuprun = 1
       let point = ($setpass + $setfail)/2
       set edge = $setupedge
       if $run gt $edgesteps
-        set search = hold
+        set setuprun = 0
         let point = ($holdfail + $holdpass)/2
         set edge = $holdedge
       end
@@ -573,7 +585,7 @@ foreach job 1 2 3 4 5 6 7 8 9 10
 
     * BOUNDS
     if $joint = 1
-      if $search = setup
+      if $setuprun = 1
         if $newgood = 1
           set setpass = $point
           set newseen = 1
@@ -590,7 +602,7 @@ foreach job 1 2 3 4 5 6 7 8 9 10
           set oldfail = 1
         end
       end
-      echo "job $job, $search run, CLK edge $edge s, move $point ns after CLK: new level taken $newgood, old level kept $oldgood"
+      echo "job $job, setup run $setuprun, CLK edge $edge s, move $point ns after CLK: new level taken $newgood, old level kept $oldgood"
     else
       if $good = 1
         set top = $point
