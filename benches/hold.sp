@@ -17,11 +17,11 @@ VLOW low 0 0
 RWEN low wen 200
 
 * CONTROL AND ONE LATCH
-* LOPEN and LOPENB carry ten more latches (0.8 and 0.4 fF each) and 8 fF of wire each.
+* LOPEN and LOPENB carry ten more latches (0.9 and 0.4 fF each) and 8 fF of wire each.
 XC clk cen wen preb wlen csen we boost sae lopen lopenb vdd 0 ctrl
 XL lopen lopenb d q vdd 0 inlatch
 XLOAD lopen lopenb dl ql vdd 0 inlatch
-CLOPEN lopen 0 16f
+CLOPEN lopen 0 17f
 CLOPENB lopenb 0 12f
 CQ q 0 5f
 CQL ql 0 5f

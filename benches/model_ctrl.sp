@@ -54,7 +54,7 @@ CSAE sae 0 31.4f
 CPREB preb 0 41.7f
 CWE we 0 23.2f
 CBOOST boost 0 20.0f
-CLOPEN lopen 0 17.6f
+CLOPEN lopen 0 18.8f
 CLOPENB lopenb 0 12.8f
 CLATCHED latched 0 5f
 CWL0 wl0 0 12.9f

@@ -104,13 +104,13 @@ CWE we 0 23.2f
 CBOOST boost 0 20.0f
 CSAE sae 0 39.2f
 CPREB preb 0 45.7f
-CLOPEN lopen 0 13.6f   $ seven more latches and 8 fF of wire
+CLOPEN lopen 0 14.3f   $ seven more latches and 8 fF of wire
 CLOPENB lopenb 0 10.8f   $ seven more latches and 8 fF of wire
 CDRIVER d 0 2.5f
 .ic v(xc.act)=0 v(xc.s1)={vdd} v(xc.m2)={vdd} v(xc.m1)=0
 .else
 * WRITE COLUMN AND READ PATH
-* wcolumn.inc lumps the gates of all twelve latches into its 17.6 fF on LOPEN and 12.8 fF on
+* wcolumn.inc lumps the gates of all twelve latches into its 18.8 fF on LOPEN and 12.8 fF on
 * LOPENB, so the control block takes the five real ones off with alter after every reset.
 VT2 t2 0 {trim2*vdd}
 VT1 t1 0 {trim1*vdd}
@@ -296,7 +296,7 @@ foreach job 1 2 3 4 5 6 7 8 9 10
       alterparam rest_q = $other
       alterparam q_start = $other
       reset
-      alter clopen = 13.6e-15
+      alter clopen = 14.3e-15
       alter clopenb = 10.8e-15
       alter @vclk[pwl] = [ 0 0 0.95e-9 0 1.05e-9 $rail ]
       alter @vwen[pwl] = [ 0 0 ]
@@ -331,7 +331,7 @@ foreach job 1 2 3 4 5 6 7 8 9 10
     alterparam far_q = 0
     alterparam q_start = 1
     reset
-    alter clopen = 13.6e-15
+    alter clopen = 14.3e-15
     alter clopenb = 10.8e-15
   end
   if $job = 10

@@ -18,9 +18,9 @@ XSA sae dl dlb q vdd 0 sa
 * Every other line carries the gate charge of the three other data bits and of this bit's three
 * undrawn columns, taken per unit from a 100 ps ramp at typical (0.39 fF a cell on its word line,
 * 7.8 fF an SAE input, 9.4 fF of precharge gates a data bit of which 1.8 fF a column, 1.5 and
-* 1.7 fF a mux leg on SEL and SELB, 3.8 fF a write driver on WE, 3.0 fF a write column on BOOST),
-* plus the macro's wire (word lines 7 fF, control lines 8 fF). An input latch puts 0.8 fF on LOPEN
-* and 0.4 fF on LOPENB, scaled by gate width from the 1.26 fF/um measured on an earlier latch.
+* 1.7 fF a mux leg on SEL and SELB, 3.8 fF a write driver on WE, 3.0 fF a write column on BOOST,
+* 0.9 and 0.4 fF an input latch on LOPEN and LOPENB, switching together), plus the macro's wire
+* (word lines 7 fF, control lines 8 fF).
 CDL dl 0 3f
 CDLB dlb 0 3f
 CQ q 0 10f
@@ -44,7 +44,7 @@ CSAE sae 0 31.4f
 CPREB preb 0 41.7f
 CWE we 0 19.4f
 CBOOST boost 0 17.0f
-CLOPEN lopen 0 17.6f
+CLOPEN lopen 0 18.8f
 CLOPENB lopenb 0 12.8f
 CSEL0 sel0 0 12.5f
 CSEL1 sel1 0 12.5f

@@ -75,7 +75,7 @@ XPR1 IDLE PREB VDD VSS inv wn=1.2u wp=2.4u   $ 32 bit-line and 8 data-line prech
 * is low and the access is over. LOPEN falls one gate after CLK rises and LOPENB rises one gate
 * later, which the latch's input gate makes up for. The CLK inputs of XLO and XLK switch near
 * VDD/2, so a slow CLK edge moves the closing less.
-XLO CLK BUSY LOPEN VDD VSS nor2 wn=1.0u wp=2.0u   $ twelve latches and 60 um of wire, about 18 fF
+XLO CLK BUSY LOPEN VDD VSS nor2 wn=1.0u wp=2.0u   $ twelve latches and 60 um of wire, about 19 fF
 XLK CLK CKL VDD VSS inv wn=0.6u wp=0.9u   $ drives XLB alone
 XLB CKL IDLE LOPENB VDD VSS nand2 wn=2.4u wp=4.0u   $ twelve latches and 60 um of wire, about 13 fF
 .ends ctrl
