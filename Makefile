@@ -64,10 +64,11 @@ crossings: generated gds
 # Setup and hold of every input class against the CLK edge, two runs at a time, about 45 minutes
 TABLE_CORNERS ?= slow,fast,sf_cold
 TABLE_EDGES ?= 100p,200p,300p
+TABLE_JOBS ?= 2
 timing-table: generated gds
 	mkdir -p build
 	-$(SIGNOFF) sim signoff/sram64x4.toml timing --corner $(TABLE_CORNERS) --at clk_edge=$(TABLE_EDGES) \
-	  -j 2 --out build/timing_table > build/timing_table.log 2>&1
+	  -j $(TABLE_JOBS) --out build/timing_table > build/timing_table.log 2>&1
 	$(PYTHON) benches/timing_table.py build/timing_table/spec/values.csv $(TABLE_CORNERS) $(TABLE_EDGES) \
 	  build/timing_table.md
 
