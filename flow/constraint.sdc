@@ -2,19 +2,19 @@ current_design trimctl
 
 # MACRO TIMING
 # The sram64x4 timing bench's figures, in ns against CLK rising at 50%, the worse of slow and fast
-# (signoff sim, timing bench, control path schematic and write column extracted). Every setup is
-# negative at both corners, so the largest is taken. Hold and CLK to Q are the slow figures, and the
-# shortest CLK to Q the fast one.
-set macro_setup_cen -0.015
-set macro_setup_wen -0.015
-set macro_setup_a   -0.020
-set macro_setup_d   -0.015
-set macro_hold_cen  0.090
-set macro_hold_wen  0.090
-set macro_hold_a    0.090
-set macro_hold_d    0.090
-set macro_clk_q_max 2.654
-set macro_clk_q_min 1.677
+# (signoff sim, timing bench, control path schematic and write column extracted). Setup is taken at
+# a 100 ps CLK edge and hold at a 300 ps edge. The setup figures are 0 at fast and -0.005 at slow.
+# Hold and CLK to Q are the slow figures, and the shortest CLK to Q the fast one.
+set macro_setup_cen 0.000
+set macro_setup_wen 0.000
+set macro_setup_a   0.000
+set macro_setup_d   0.000
+set macro_hold_cen  0.085
+set macro_hold_wen  0.085
+set macro_hold_a    0.085
+set macro_hold_d    0.085
+set macro_clk_q_max 2.650
+set macro_clk_q_min 1.676
 
 # CLOCK
 set clk_period 20.0
