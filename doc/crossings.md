@@ -39,6 +39,7 @@ Every row that these benches feed was met at every crossing. The worst figure of
 
 - Read SNM and SA offset sigma come from 3 samples each, so they show that the blocks work there and are no statistic to hold against the rows. The lowest read SNM, 81 mV (mean less 3 sigma of 3 samples), is ff at 1.08 V and 125 C, the weakest read stability of the range.
 - The hold bench of that run loaded LOPEN with 27 fF; it now carries 25 fF (ten latches and the wire), which reads 0.002 to 0.003 ns lower at slow and fast.
+- The hold column comes from the earlier hold bench (a falling D, a 100 ps CLK edge, the latch making its own LOPENB). The bench now moves D both ways at a 300 ps CLK edge with both enables from ctrl, and was not run again at the crossings.
 - The smallest rise of the undershoot from one code to the next is 3.5 mV at ff with the small MIM, 1.32 V and 125 C, above the 1 mV of undershoot_monotonic. It is the step from code 0 to code 1, which the reclamp keeps short at fast.
 - top_far stays at 133 mV or more, and the mux-end figure at 187 mV or less (fs, 1.32 V, -40 C), inside the 120 and 300 mV bounds.
 

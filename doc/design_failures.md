@@ -100,9 +100,11 @@ simulation of the schematic unless it says otherwise.
 - Cause: the input latch drives the gate of its PMOS pass device from LOPEN through its own
   inverter, so the PMOS closes one inverter delay after the NMOS, and a rising input passes the
   PMOS.
-- Fix: not made. A complementary enable from ctrl would close both devices together. The hold
-  figure stands in the datasheet and in the timing rows (at most 0.1 ns), and the trim controller's
-  flow is constrained with 0.090 ns.
+- Fix: ctrl drives LOPENB as well, from its own inverter on CLK and a NAND with IDLE, and the
+  latch's own inverter is gone. LOPENB still rises one gate after LOPEN falls, so the latch's input
+  gate is sized to match (PMOS 0.15 um, NMOS 0.45 um, XI1 switching above VDD/2). At a 100 ps CLK
+  edge a rising input is now taken 0.010 to 0.015 ns after CLK at slow against 0.005 ns for a
+  falling one (timing bench, slow); the hold against a slow CLK edge is the next entry.
 
 ## Sense fault voided the access run
 
@@ -111,3 +113,26 @@ simulation of the schematic unless it says otherwise.
 - Cause: the deck reported a wrong Q as an error, which voids a run.
 - Fix: a wrong Q or a disturbed cell is printed as a read miss, read_ns is left out, and split_mv
   is judged (about 0 mV under the fault at typical).
+
+## Hold time against a slow CLK edge
+
+- Seen (design review, R30 and R44): at slow, CLK through 200 ohm, a rising D moving 0.1 ns after
+  CLK was still taken with a 300 ps CLK edge; the hold was 0.085, 0.115 and 0.146 ns at 100, 200
+  and 300 ps edges.
+- Cause: the late PMOS of the previous entry, and the closing moving with the CLK edge. At slow
+  (1.08 V, -40 C) the NMOS threshold lies close to VDD/2, so every gate on CLK switches later at a
+  slower edge: an unloaded inverter 42 ps later at 300 ps than at 100 ps, the path to the latch
+  closing 55 to 75 ps.
+- Attempt 1: LOPENB from ctrl through an inverter and a NAND with the latch unchanged. A rising
+  input was still taken 42 to 47 ps after a falling one, and the hold at a 300 ps edge was 0.10 to
+  0.12 ns at slow (scratch hold deck with twelve real latches, slow).
+- Attempt 2: both enables aligned, LOPENB through an inverter and a NAND and LOPEN through two
+  inverters and a NOR, with a latch sized to take both polarities alike. Both enables reached 50%
+  about 0.2 ns after CLK at slow, so the latch closed late: hold 0.13 to 0.17 ns at 300 ps.
+- Attempt 3, kept: LOPEN from one NOR on CLK, LOPENB from an inverter on CLK and a NAND, and the
+  latch sized so a rising input needs longer to set it. Hold at a 300 ps edge 0.082 ns at slow,
+  0.044 ns at fast and 0.083 ns at sf_cold (hold bench); 0.085 and 0.045 to 0.050 ns in the
+  timing bench at slow and fast, with every setup at most 0 at a 100 ps edge (0 at fast).
+- Not met: the hold rows (at most 0.05 ns at a 300 ps edge) at slow and sf_cold. With the setup at
+  most 0 at a 100 ps edge, the shift of the closing with the CLK edge alone leaves at least about
+  0.06 ns at slow. A driver that gives CLK an edge of 100 ps at the pin sees 0.005 to 0.015 ns.

@@ -20,7 +20,7 @@ The three other data bits, this bit's three undrawn columns and the macro's wire
 | SEL, SELB | 1.5 fF, 1.7 fF a mux leg, 3 | 12.5 fF, 13.1 fF |
 | WE | 3.8 fF a write driver, 3 | 19.4 fF |
 | BOOST | 3.0 fF a write column, 3 | 17.0 fF |
-| LOPEN | 1.7 fF an input latch, 12 | 29 fF |
+| LOPEN, LOPENB | 0.9 fF, 0.4 fF an input latch, 12 | 18.8 fF, 12.8 fF |
 
 The cell read is the far cell (row 15) of way 0. Every other cell of the column holds the opposite value, so the fifteen unselected cells leak against the read. The first clock edge, at 5 ns, reads row 14 and leaves Q at the opposite value. The second, at 25 ns, reads row 15. The bench runs both polarities of the stored data and reports:
 
