@@ -7,9 +7,10 @@ Setup, hold, minimum clock phases, shortest cycle and CLK to Q of sram64x4
 * RUN PARAMETERS
 * CLK rises through 50% at tclk, stays high for high_phase and low for low_phase, then rises
 * again. The rising edge of the setup and hold searches takes setup_clk_edge or hold_clk_edge
-* from 0 to VDD, or clk_edge for both where it is set, and every other CLK edge 100 ps. Every moving input crosses 50% from its old to its new level at move. circuit 1 is the
-* control path alone, circuit 2 the write column with its read path. The control block sets the
-* sources with alter between runs, so these defaults serve only the operating point.
+* from 0 to VDD, or clk_edge for both where it is set, and every other CLK edge 100 ps. Every
+* moving input crosses 50% from its old to its new level at move. circuit 1 is the control path
+* alone, circuit 2 the write column with its read path. The control block sets the sources with
+* alter between runs, so these defaults serve only the operating point.
 .param circuit=1 held=0
 .param tclk=1n high_phase=100n low_phase=100n move=10n setup_clk_edge=100p hold_clk_edge=300p clk_edge=0
 .param cen_old=1 cen_new=1 wen_old=1 wen_new=1 a5_old=1 a5_new=1 a2_old=1 a2_new=1 d_old=1 d_new=1
@@ -350,7 +351,9 @@ foreach job 1 2 3 4 5 6 7 8 9 10
   set setfail = $top
   set holdfail = $bottom
   set holdpass = $top
+  set joint = 0
   if ($kind = 1) | ($kind = 4)
+    set joint = 1
     * The setup and hold ranges move with their CLK edge, since a slower edge closes the latches
     * later (0.2 to 0.4 ns per ns of edge from fast to slow).
     let value = -0.03 + 0.3*($setupedge*1e9 - 0.1)
@@ -361,10 +364,6 @@ foreach job 1 2 3 4 5 6 7 8 9 10
     set holdfail = "$&value"
     let value = $holdfail + 0.08
     set holdpass = "$&value"
-  end
-  set joint = 0
-  if ($kind = 1) | ($kind = 4)
-    set joint = 1
   end
   * The setup and the hold bound have their own runs, setup first, since their CLK edges differ.
   set runs = $steps
@@ -380,10 +379,12 @@ foreach job 1 2 3 4 5 6 7 8 9 10
     set edge = 100e-12
     if $joint = 1
       set setuprun = 1
+      set search = setup
       let point = ($setpass + $setfail)/2
       set edge = $setupedge
       if $run gt $edgesteps
         set setuprun = 0
+        set search = hold
         let point = ($holdfail + $holdpass)/2
         set edge = $holdedge
       end
@@ -602,7 +603,7 @@ foreach job 1 2 3 4 5 6 7 8 9 10
           set oldfail = 1
         end
       end
-      echo "job $job, setup run $setuprun, CLK edge $edge s, move $point ns after CLK: new level taken $newgood, old level kept $oldgood"
+      echo "job $job, $search search, CLK edge $edge s, move $point ns after CLK: new level taken $newgood, old level kept $oldgood"
     else
       if $good = 1
         set top = $point
