@@ -1,8 +1,9 @@
 .subckt inlatch LOPEN LOPENB D Q VDD VSS
 * INPUT GATE
-* Both gates come from ctrl and switch together. The narrow PMOS and the high threshold of XI1
-* make a rising input need as long as a falling one to set the latch.
-MNI D LOPEN X VSS sg13_lv_nmos w=0.45u l=0.13u ad=0.153p as=0.153p pd=1.58u ps=1.58u   $ falling inputs taken as late as rising ones
+* LOPENB comes from ctrl and rises one gate after LOPEN falls. The narrow PMOS and the high
+* threshold of XI1 make a rising input need that much longer to set the latch at slow, so both
+* polarities are taken until about the same instant.
+MNI D LOPEN X VSS sg13_lv_nmos w=0.45u l=0.13u ad=0.153p as=0.153p pd=1.58u ps=1.58u   $ wider, see above
 MPI D LOPENB X VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ minimum, see above
 
 * STORAGE
