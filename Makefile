@@ -61,7 +61,7 @@ crossings: generated gds
 	  '$(SIGNOFF) sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $$0 --at temp=$$1 --at vdd=$$2 \
 	   --samples 3 -j 1 --out build/crossings/$$0 > build/crossings/$$0.log 2>&1; echo "$$0: exit $$?"'
 
-# Setup and hold of every input class against the CLK edge, two runs at a time, about 45 minutes
+# Setup and hold of every input class against the CLK edge, two runs at a time, about 20 minutes
 TABLE_CORNERS ?= slow,fast,sf_cold
 TABLE_EDGES ?= 100p,200p,300p
 TABLE_JOBS ?= 2

@@ -41,7 +41,7 @@ def table(values, corners, edges):
                         missing += 1
                         cells.append("failed")
                     else:
-                        cells.append(f"{value:.3f}")
+                        cells.append(f"{value:.3f}".replace("-0.000", "0.000"))
             lines.append("| " + " | ".join(cells) + " |")
     return "\n".join(lines) + "\n", missing
 

@@ -69,3 +69,9 @@ def test_garbled_input_fails():
         timing_table.read_values("name,corner\ntiming_setup_cen,slow\n")
     with pytest.raises(ValueError):
         timing_table.read_values("row,where,value\ntiming_setup_cen,slow,0.1\n")
+
+
+def test_negative_zero_reads_as_zero():
+    text = "row,where,value,unit,netlist\ntiming_setup_cen,fast clk_edge=100p,-0,ns,schematic\n"
+    table, _ = timing_table.table(timing_table.read_values(text), ["fast"], [100.0])
+    assert cell(table, "setup CEN", 0) == "0.000"

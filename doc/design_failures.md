@@ -122,7 +122,7 @@ simulation of the schematic unless it says otherwise.
 - Cause: the late PMOS of the previous entry, and the closing moving with the CLK edge. At slow
   (1.08 V, -40 C) the NMOS threshold lies close to VDD/2, so every gate on CLK switches later at a
   slower edge: an unloaded inverter 42 ps later at 300 ps than at 100 ps, the path to the latch
-  closing 55 to 75 ps.
+  closing 55 to 65 ps.
 - Attempt 1: LOPENB from ctrl through an inverter and a NAND with the latch unchanged. A rising
   input was still taken 42 to 47 ps after a falling one, and the hold at a 300 ps edge was 0.10 to
   0.12 ns at slow (scratch hold deck with twelve real latches, slow).
@@ -135,4 +135,4 @@ simulation of the schematic unless it says otherwise.
   timing bench at slow and fast, with every setup at most 0 at a 100 ps edge (0 at fast).
 - Not met: the hold rows (at most 0.05 ns at a 300 ps edge) at slow and sf_cold. With the setup at
   most 0 at a 100 ps edge, the shift of the closing with the CLK edge alone leaves at least about
-  0.06 ns at slow. A driver that gives CLK an edge of 100 ps at the pin sees 0.005 to 0.015 ns.
+  0.06 ns at slow. At a 100 ps CLK edge the hold is 0.015 to 0.025 ns (timing bench, slow, fast, sf_cold).

@@ -13,7 +13,7 @@ The input gate of the latch is an NMOS driven by LOPEN and a PMOS driven by LOPE
 
 The CLK inputs of XLO and XLK switch at 0.614 V and 0.606 V at typical (VDD/2 is 0.6 V), from a DC sweep. Each of the two drivers carries only its own line. LOPENB still rises one gate later than LOPEN falls, because a gate that follows CLK must invert. The latch makes up for that gate with its own sizes: the PMOS pass device is at the 0.15 um minimum, the NMOS is 0.45 um wide, and XI1 (wn 0.3 um, wp 0.9 um) switches above VDD/2. A rising input therefore needs longer to set the latch than a falling one, by about as much as LOPENB trails LOPEN at slow. The balance moves with the corner, since the two-gate path slows more than the one-gate path. At slow a rising input is still taken about 20 ps later than a falling one, and at fast about 8 ps earlier.
 
-A slower CLK edge closes the latch later, measured from CLK at 50%. At slow (1.08 V, -40 C) a single gate with no load already switches 42 ps later at a 300 ps ramp than at a 100 ps ramp, since the NMOS threshold lies close to VDD/2 and the gate draws little current while its input is still low. The closing moves by 55 to 75 ps between 100 and 300 ps edges at slow, and by 25 to 35 ps at fast. The setup rows need the latch to still take an input that moves exactly at CLK at a 100 ps edge, so the hold at a 300 ps edge cannot be much below this shift. The design failures note lists the attempts.
+A slower CLK edge closes the latch later, measured from CLK at 50%. At slow (1.08 V, -40 C) a single gate with no load already switches 42 ps later at a 300 ps ramp than at a 100 ps ramp, since the NMOS threshold lies close to VDD/2 and the gate draws little current while its input is still low. The closing moves by 55 to 65 ps between 100 and 300 ps edges at slow and sf_cold, and by 30 to 35 ps at fast (the table against the CLK edge below). The setup rows need the latch to still take an input that moves exactly at CLK at a 100 ps edge, so the hold at a 300 ps edge cannot be much below this shift. The design failures note lists the attempts.
 
 ## Testbench
 
@@ -89,9 +89,28 @@ The hold row is met at fast and missed at slow and sf_cold.
 
 CLK must stay high until BUSY holds LOPEN low (and IDLE holds LOPENB high), or the latches open again when CLK falls and the inputs of the next access reach the write in progress. The minimum high phase at slow grew from 0.380 to 0.500 ns with the new enables. We expect the extra load of XLB on IDLE to delay BUSY, but the runs did not trace it. Just below the minimum high phase at fast, word line 15 of the write was still low at its due time while WE was up, which is what a leaked A2 does. The minimum low phase is the time to open the latches, pass the waiting inputs and re-arm the master of the start flip-flop. Just below the shortest cycle at fast, Q stayed at 1 with both cells intact, so the second edge came too early for a read. We expect the end of the access to set this limit, since ctrl ignores an edge while DONE is high, but the runs did not trace which signal was late.
 
+## Setup and hold against the CLK edge
+
+`make timing-table` runs the timing bench at slow, fast and sf_cold with `clk_edge` at 100, 200 and 300 ps for both searches, two runs at a time (`signoff sim signoff/sram64x4.toml timing --corner slow,fast,sf_cold --at clk_edge=100p,200p,300p -j 2`), and writes build/timing_table.md with benches/timing_table.py. The table below is its output, in ns, copied by hand. The nine runs took 2,186 s of CPU and 20 minutes.
+
+| Figure | slow 100 ps | slow 200 ps | slow 300 ps | fast 100 ps | fast 200 ps | fast 300 ps | sf_cold 100 ps | sf_cold 200 ps | sf_cold 300 ps |
+|---|---|---|---|---|---|---|---|---|---|
+| setup CEN | -0.005 | -0.035 | -0.060 | 0.000 | -0.020 | -0.035 | -0.010 | -0.035 | -0.065 |
+| hold CEN | 0.020 | 0.055 | 0.085 | 0.015 | 0.035 | 0.045 | 0.025 | 0.055 | 0.085 |
+| setup WEN | -0.005 | -0.035 | -0.060 | 0.000 | -0.020 | -0.035 | -0.010 | -0.035 | -0.065 |
+| hold WEN | 0.020 | 0.055 | 0.085 | 0.015 | 0.035 | 0.045 | 0.025 | 0.055 | 0.085 |
+| setup A | -0.005 | -0.035 | -0.065 | 0.000 | -0.020 | -0.035 | -0.010 | -0.040 | -0.065 |
+| hold A | 0.020 | 0.055 | 0.085 | 0.020 | 0.035 | 0.050 | 0.025 | 0.055 | 0.085 |
+| setup D | -0.005 | -0.035 | -0.060 | 0.000 | -0.020 | -0.035 | -0.010 | -0.035 | -0.065 |
+| hold D | 0.020 | 0.055 | 0.085 | 0.015 | 0.035 | 0.045 | 0.025 | 0.055 | 0.085 |
+
+No search failed. The setup rows are taken at a 100 ps edge alone, and the hold rows at 300 ps. A hold of at most 0.05 ns would be met up to a 200 ps edge at fast and missed there by 5 ps at slow and sf_cold. At a 100 ps edge every hold is 0.015 to 0.025 ns.
+
 ## Not covered
 
 - The rows were run at slow and fast, and the table against the CLK edge adds sf_cold. The deck was not run at fs_hot, nor with mismatch, and typical only inside the model bench.
 - A is measured on A5 and A2 moving in opposite directions. A4, A3 and the column bits A1 and A0 were not moved, and neither was the pair of directions with A5 falling and A2 rising. Every latch is the same cell, so their timing follows the rising and falling figures above.
 - CEN is measured against a write only, so a read that CEN turns on or off was not run.
 - The cycle is measured for the write then read pair alone, at 50% duty.
+- The phases and the cycle keep 100 ps CLK edges.
+- The pattern bench of the whole macro was not run with the new enables.
