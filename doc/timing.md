@@ -11,7 +11,7 @@ The input gate of the latch is an NMOS driven by LOPEN and a PMOS driven by LOPE
 | LOPEN | XLO, NOR of CLK and BUSY (wn 1.0 um, wp 2.0 um) | 1 | 12 latches at 0.9 fF and 8 fF of wire, 19 fF |
 | LOPENB | XLK, inverter on CLK (0.6 and 0.9 um), then XLB, NAND of its output and IDLE (wn 2.4 um, wp 4.0 um) | 2 | 12 latches at 0.4 fF and 8 fF of wire, 13 fF |
 
-The CLK inputs of XLO and XLK switch at 0.614 V and 0.606 V at typical (VDD/2 is 0.6 V), from a DC sweep. Each of the two drivers carries only its own line. LOPENB still rises one gate later than LOPEN falls, because a gate that follows CLK must invert. The latch makes up for that gate with its own sizes: the PMOS pass device is at the 0.15 um minimum, the NMOS is 0.45 um wide, and XI1 (wn 0.3 um, wp 0.9 um) switches above VDD/2. A rising input therefore needs longer to set the latch than a falling one, by about as much as LOPENB trails LOPEN at slow. The balance moves with the corner, since the two-gate path slows more than the one-gate path. At slow a rising input is still taken about 20 ps later than a falling one, and at fast about 8 ps earlier.
+The CLK inputs of XLO and XLK switch at 0.614 V and 0.606 V at typical (VDD/2 is 0.6 V), from a DC sweep. Each of the two drivers carries only its own line. LOPENB still rises one gate later than LOPEN falls, because a gate that follows CLK must invert. The latch makes up for that gate with its own sizes: the PMOS pass device is at the 0.15 um minimum, the NMOS is 0.45 um wide, and XI1 (wn 0.3 um, wp 0.9 um) switches above VDD/2. A rising input therefore needs longer to set the latch than a falling one. The balance moves with the corner, since the two-gate path slows more than the one-gate path: at slow a rising input is still taken 5 to 20 ps later than a falling one, and at fast 5 to 10 ps earlier (timing and hold benches).
 
 A slower CLK edge closes the latch later, measured from CLK at 50%. At slow (1.08 V, -40 C) a single gate with no load already switches 42 ps later at a 300 ps ramp than at a 100 ps ramp, since the NMOS threshold lies close to VDD/2 and the gate draws little current while its input is still low. The closing moves by 55 to 65 ps between 100 and 300 ps edges at slow and sf_cold, and by 30 to 35 ps at fast (the table against the CLK edge below). The setup rows need the latch to still take an input that moves exactly at CLK at a 100 ps edge, so the hold at a 300 ps edge cannot be much below this shift. The design failures note lists the attempts.
 
