@@ -5,7 +5,7 @@ PYTHON ?= python3
 export PDK_ROOT ?= /opt/pdk
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: pattern test unit signoff generated gds png plots corners crossings writetrip benchmark clean
+.PHONY: pattern test unit signoff generated gds png plots corners crossings writetrip benchmark timing-table clean
 
 # MAIN JOB
 pattern: generated gds
@@ -63,10 +63,21 @@ crossings: generated gds
 
 # Write margin of the far cell against VDD at codes 0 and 7 at slow, nominal and shifted, for the
 # datasheet's plot
-.PHONY: vmin_sweep
-vmin_sweep: gds
+.PHONY: vmin-sweep
+vmin-sweep: gds
 	$(SIGNOFF) sim sweeps/sweeps.toml vmin_sweep --corner slow --samples 0 --out build/vmin_sweep
 	cp build/vmin_sweep/spec/vmin_sweep/slow/vmin_sweep.csv build/vmin_sweep.csv
+
+# Setup and hold of every input class against the CLK edge, two runs at a time, about 20 minutes
+TABLE_CORNERS ?= slow,fast,sf_cold
+TABLE_EDGES ?= 100p,200p,300p
+TABLE_JOBS ?= 2
+timing-table: generated gds
+	mkdir -p build
+	-$(SIGNOFF) sim signoff/sram64x4.toml timing --corner $(TABLE_CORNERS) --at clk_edge=$(TABLE_EDGES) \
+	  -j $(TABLE_JOBS) --out build/timing_table > build/timing_table.log 2>&1
+	$(PYTHON) benches/timing_table.py build/timing_table/spec/values.csv $(TABLE_CORNERS) $(TABLE_EDGES) \
+	  build/timing_table.md
 
 # CPU time of each bench at typical, one thread; rsnm and wmargin have only mismatch rows, so they
 # run two samples and their time is for both
@@ -96,6 +107,6 @@ writetrip: gds
 	done
 
 # The trim at a supply between the shifted far cell's write Vmins, where code 0 fails, at slow
-.PHONY: trim_low
-trim_low: gds
+.PHONY: trim-low
+trim-low: gds
 	$(SIGNOFF) sim sweeps/sweeps.toml trim_low --corner slow --samples 0 --out build/trim_low

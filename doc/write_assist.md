@@ -145,7 +145,7 @@ The bench used 394 s of CPU at slow (202 s of wall time on two ngspice processes
 
 ### Margin against supply
 
-`make vmin_sweep` bisects the flip level (VREF from -0.16 to +0.64 V in 8 steps, 3.1 mV) of the nominal and the shifted far cell at codes 0 and 7, at six supplies from 0.70 to 1.08 V at slow, and writes build/vmin_sweep.csv for the datasheet's plot. Its run at slow on the extracted column gave, in mV:
+`make vmin-sweep` bisects the flip level (VREF from -0.16 to +0.64 V in 8 steps, 3.1 mV) of the nominal and the shifted far cell at codes 0 and 7, at six supplies from 0.70 to 1.08 V at slow, and writes build/vmin_sweep.csv for the datasheet's plot. Its run at slow on the extracted column gave, in mV:
 
 | VDD (V) | Code 0, nominal | Code 0, shifted | Code 7, nominal | Code 7, shifted |
 |---|---|---|---|---|
