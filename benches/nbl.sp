@@ -29,14 +29,16 @@ XUNIT unit 0 cap_cmim w=1.5u l=1.5u
 
 .control
 set num_threads=1
-save v(xw.xb_m0) v(vdd) v(xw.xb_plate2) v(boost) v(wl15) v(xw.nbl) v(blb) v(xw.xc_x15_q) v(xw.xc_x15_qb) i(vunit)
+save v(xw.xb_m0) v(vdd) v(xw.xb_plate0) v(xw.xb_plate1) v(xw.xb_plate2) v(xw.xd_early) v(xw.xd_clg) v(boost) v(wl15)
+save v(xw.nbl) v(blb) v(dlb) v(xw.xc_x15_q) v(xw.xc_x15_qb) i(vunit)
 set tend = 9n
 set minstep = 1e6
 
 * CODE SWEEP
-* The undershoot is taken while the word line is high. Once it falls, the mux is off and the
-* bit line floats until precharge, and the falling word and select lines couple it a few tens
-* of mV below VSS at every code, which would hide the low codes.
+* The undershoot is taken from BOOST rising to the clamp's gate rising again, the pulse of the
+* boost itself. At code 0 the clamp never opens, so EARLY, which closes it, ends the window. Later
+* on, the falling word and select lines couple the floating bit line a few tens of mV below VSS
+* at every code, which would hide the low codes.
 * The operating point holds the .ic states, so every code starts from the same cells. The
 * run keeps its mismatch draw through alterparam and reset.
 foreach code 0 1 2 3 4 5 6 7
@@ -61,7 +63,12 @@ foreach code 0 1 2 3 4 5 6 7
   meas tran boost_on when v(boost)='vdd/2' rise=1
   meas tran boost_off when v(boost)='vdd/2' fall=1
   meas tran word_off when v(wl15)='vdd/2' fall=1
-  meas tran far_min min v(blb) from=boost_on to=word_off
+  if $code = 0
+    meas tran reclamp when v(xw.xd_early)='vdd/2' fall=1
+  else
+    meas tran reclamp when v(xw.xd_clg)='vdd/2' rise=1
+  end
+  meas tran far_min min v(blb) from=boost_on to=reclamp
   meas tran q_end find v(xw.xc_x15_q) at=$tend
   meas tran qb_end find v(xw.xc_x15_qb) at=$tend
   if q_end lt qb_end
@@ -70,7 +77,9 @@ foreach code 0 1 2 3 4 5 6 7
   end
   let far_mv = -1000*far_min
   echo "far_mv_$code = $&far_mv"
-  if $code gt 0
+  if $code = 0
+    set first = "$&far_mv"
+  else
     let step = far_mv - $previous
     if step lt $minstep
       set minstep = "$&step"
@@ -80,10 +89,13 @@ foreach code 0 1 2 3 4 5 6 7
 end
 
 * TOP CODE
-meas tran near_min min v(blb) from=boost_on to=word_off
+meas tran near_min min v(blb) from=boost_on to=reclamp
+meas tran nbl_deep min v(xw.nbl) from=boost_on to=$tend
+meas tran dlb_deep min v(dlb) from=boost_on to=$tend
 meas tran far_off find v(blb) at=boost_off
 meas tran supply find v(vdd) at=$tend
 meas tran plate_fall when v(xw.xb_plate2)='vdd/2' fall=1
+meas tran plate_one when v(xw.xb_plate0)='vdd/2' fall=1
 meas tran nbl_start max v(xw.nbl) from=boost_on to=plate_fall
 meas tran nbl_min min v(xw.nbl) from=plate_fall to=word_off
 meas tran unit_charge integ i(vunit) from=0 to=1n
@@ -144,9 +156,21 @@ meas tran q14 find v(xw.xc_x14_q) at=$tend
 meas tran qb14 find v(xw.xc_x14_qb) at=$tend
 let flips = flips + (q14 gt qb14)
 
+* STEP EVENNESS
+let mean_step = (top_far - $first)/7
+let step_ratio = $minstep/mean_step
+let nbl_mv = -1000*nbl_deep
+let gap_ps = 1e12*(reclamp - plate_one)
+let dlb_mv = -1000*dlb_deep
+
 echo "top_far_mv = $&top_far"
 echo "top_near_mv = $&top_near"
 echo "min_step_mv = $minstep"
+echo "mean_step_mv = $&mean_step"
+echo "step_ratio = $&step_ratio"
+echo "nbl_mv = $&nbl_mv"
+echo "dlb_mv = $&dlb_mv"
+echo "reclamp_gap_ps = $&gap_ps"
 echo "unselected_flips = $&flips"
 echo "end_mv = $&end_far"
 echo "cp_ff = $&cp"
