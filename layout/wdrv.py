@@ -46,7 +46,7 @@ GATES = {
         (12, 1.2, 0.6, ["NBL", "DLB"], ["VDD", "DLB"], [("G1", "W0B")]),     # MPD1, MPU0
         (16, 0.6, 0.6, ["VSS", "CLG"], ["VDD", "CLG"], [("CLS", "CLO")]),    # MCGS, MCGP
         (20, 0.3, 0, ["CLG", "NBL"], None, ["CLOD"]),                        # MCGN
-        (24, 0.6, 0, ["NBL", "VREF"], None, ["CLG"]),                        # MCL
+        (24, 1.2, 0, ["NBL", "VREF", "NBL"], None, ["CLG", "CLG"]),          # MCL1, MCL2
     ],
     LOGIC_A: [
         (0, 0.3, 0.6, ["VSS", "DB"], ["VDD", "DB"], ["D"]),                              # XID
@@ -76,7 +76,7 @@ TRACKS = [
     (DRIVER, 0.80, "VREF", [(26, "n")], []),
     (DRIVER, 1.21, "G0", [(1, "gn"), (6, "j")], []),
     (DRIVER, 1.21, "G1", [(8, "j"), (13, "gn")], []),
-    (DRIVER, 1.21, "CLG", [(18, "j"), (20, "n"), (25, "g")], []),
+    (DRIVER, 1.21, "CLG", [(18, "j"), (20, "n"), (25, "g"), (27, "g")], []),
     (DRIVER, 1.62, "CLS", [(17, "gn")], [24]),
     (DRIVER, 2.85, "W1B", [(1, "gp"), (9, "g")], [6]),
     (DRIVER, 2.85, "CLO", [(17, "gp")], [18]),

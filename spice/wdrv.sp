@@ -51,5 +51,6 @@ XCS CLOB CLOD CLS VDD VSS nor2
 MCGP CLG CLO VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u  $ closes the clamp within 50 ps at the end of the window
 MCGS CLG CLS VSS VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u  $ empties the gate within 20 ps, during the pulse CLS (about three gates)
 MCGN CLG CLOD NBL VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ holds the gate at NBL through the boost
-MCL NBL CLG VREF VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u  $ the write current is spent before BOOST, so a small clamp holds NBL; small gate and drain charge on NBL
+MCL1 NBL CLG VREF VSS sg13_lv_nmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u  $ with the pull-down, sets the write speed once VREF is raised
+MCL2 NBL CLG VREF VSS sg13_lv_nmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u  $ second finger of MCL1
 .ends wdrv
