@@ -60,7 +60,7 @@ GATES = {
     ],
     LOGIC_B: [(4 * stage, 0.3, 0.6, ["VSS", f"R{stage + 1}"], ["VDD", f"R{stage + 1}"],
                ["BOOST" if stage == 0 else f"R{stage}"]) for stage in range(7)] + [
-        (28, 0.45, 0.3, ["VSS", None, None, "CLOB"], ["VDD", "CLOB", "VDD", "CLOB"],
+        (28, 0.9, 0.3, ["VSS", None, None, "CLOB"], ["VDD", "CLOB", "VDD", "CLOB"],
          ["R7", "ASSIST", "BOOST"]),                                                      # XCN
     ],
 }

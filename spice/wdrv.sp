@@ -37,7 +37,7 @@ XR7 R6 EARLY VDD VSS inv
 * VREF is the low reference of the write, VSS in the array; the write-margin bench raises it.
 * The clamp opens only while BOOST is high and a code is set, so at code 0 its falling gate never
 * couples NBL below VSS.
-XCN BOOST ASSIST EARLY CLOB VDD VSS nand3 wn=0.45u wp=0.3u   $ light load, speed set by the stages after it
+XCN BOOST ASSIST EARLY CLOB VDD VSS nand3 wn=0.9u wp=0.3u   $ three in series; with 0.45u CLOB took 0.4 ns to fall at slow and never fell at 0.7 V
 
 XCI CLOB CLO VDD VSS inv wn=0.3u wp=0.6u   $ one PMOS gate of 0.6u
 XCD1 CLOB CD1 VDD VSS inv

@@ -111,3 +111,53 @@ simulation of the schematic unless it says otherwise.
 - Cause: the deck reported a wrong Q as an error, which voids a run.
 - Fix: a wrong Q or a disturbed cell is printed as a read miss, read_ns is left out, and split_mv
   is judged (about 0 mV under the fault at typical).
+
+## Code 0's undershoot was word-line coupling
+
+- Seen: at fast, 125 C, code 0 gave 13.3 mV of undershoot and code 1 only 18.2 mV (nbl bench,
+  extracted), yet the clamp never opens at code 0. Its bit line stayed at +0.2 mV between BOOST
+  and the reclamp.
+- Cause: the window ran from BOOST rising to the word line falling, so code 0's figure was the
+  dip that the falling word and select lines couple into the bit line. A first repair that ended
+  the window at EARLY falling read about -0.8 mV at every code, because EARLY falls with the plate
+  edge and the clamp closes about three gates later.
+- Fix: the window ends when the clamp's gate rises again, and at code 0, where the clamp never
+  opens, at EARLY falling. Code 0 now reads -0.04 to -0.4 mV and the smallest step is at least
+  0.78 of the mean step at every corner that was run.
+
+## Raised VREF spent the boost on the discharge
+
+- Seen: the write margin at slow rose by only 76.6 mV from code 0 to code 7, 0.55 of the code-7
+  far-cell undershoot of 139.5 mV (wcode bench, nominal devices, eleven-step bisections).
+- Cause: with VREF raised, the pull-down and the 0.6 um clamp have little gate drive, and the
+  pull-down current lifts NBL about 100 mV above VREF. At code 7 near its margin the bit line was
+  still at 0.69 V when the plates fell, so most of the plate charge finished the discharge
+  instead of pushing the line below the level it would have reached anyway.
+- Fix: the clamp is two fingers of 1.2 um. The bit line is down by the plate edge, and the
+  margin rises from 258.8 mV at code 0 to 363.4 mV at code 7, 0.76 of the 137.7 mV undershoot.
+  A 1.2 um clamp gave 0.64 (scratch run, seven-step bisections).
+
+## Boost fired from the data line bought less margin
+
+- Seen: three scratch variants that fired the boost locally, from a NAND of DL and DLB gated
+  with BOOST, lowered the gain ratio at slow to 0.60 to 0.65 against 0.76 (seven-step
+  bisections on the extracted column with the gate added to its netlist).
+- Cause: with the enable taken from WE, the plates most likely fall while the bit line is still
+  above the level where it settles. With the enable from ACTD as today, the line settles near
+  0.40 V at code 7's margin and crosses the detector's 0.54 V threshold late in its slow tail.
+  At low supply the gate, its inverter and the six-stage plate chain take about 5 ns at 0.7 V,
+  so in both variants that were timed there the plates fell after the nominal cell had flipped.
+- Fix: not adopted. BOOST stays timed by ACTD. The plate chain itself has to get shorter before
+  a data-line trigger can land inside the write at low supply.
+
+## Clamp stayed closed at low supply
+
+- Seen: at slow, -40 C, code 7, nominal devices, the bit line went only 5 mV below VSS at 0.7 V
+  and 61 mV at 0.8 V, against 138 mV at 1.08 V (scratch runs of the extracted column with the
+  2.4 um clamp). At 0.7 V the clamp's gate never fell below half the supply.
+- Cause: the clamp's NAND3 (0.45 um NMOS, three in series) took about 0.4 ns to pull CLOB down
+  at 1.08 V, so the clamp opened only with the plate edge, and at 0.7 V the seven-stage pulse
+  from BOOST to EARLY ended before CLOB had fallen. The wider clamp's gate made it worse.
+- Fix: the NAND3 has 0.9 um NMOS. The bit line now reaches -144, -119, -103 and -85 mV at 1.08,
+  0.9, 0.8 and 0.7 V. Faster PMOS in the same gate (0.6 um) closed the clamp 145 ps sooner but
+  cut the gain ratio from 0.72 to 0.67 (seven-step bisections), so they stay at 0.3 um.
