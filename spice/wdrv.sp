@@ -21,7 +21,7 @@ MPD1 DLB G1 NBL VSS sg13_lv_nmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=
 MPD0 DL G0 NBL VSS sg13_lv_nmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u   $ same as MPD1
 
 * RECLAMP
-* The clamp closes again about 0.3 ns after the plates fall at slow. A cell that has not flipped yet
+* The clamp closes again about 0.4 ns after the plates fall at slow. A cell that has not flipped yet
 * pushes its current into the floating NBL, and a longer float cost code 1 more margin than its
 * unit gave back (nine stages still did at slow). Seven stages track the bank's six-stage plate
 * chain over the corners.

@@ -18,7 +18,7 @@ The write column of data bit 0 is drawn: the precharge, the 16 cells and the mux
 - The cell is 4.40 x 1.84 um. Odd rows are mirrored, so neighbouring rows share their bit-line and supply contacts. Row 0 sits next to the mux leg and row 15, the far cell, under the precharge.
 - BL and BLB run on Metal2 over the whole column, and the access devices, bit-line contacts, storage-node diffusion and mux leg are mirrored about the column's centre line. The two bit lines carry 10.57 and 10.58 fF of wiring in the extraction. The inverter gates inside the cell are not mirrored, because the gate poly crosses the other node's Metal1.
 - Word lines are poly with a stacked contact, Via1 and Via2 at each access device, strapped on Metal3.
-- The write driver has three rows: the driver devices on an NBL source rail next to the bank, then two standard-cell-style rows of gates on shared VDD and VSS rails. The DL half and the DLB half of the driver are mirror images.
+- The write driver has three rows: the driver devices on an NBL source rail next to the bank, then two standard-cell-style rows of gates on shared VDD and VSS rails. The DL half and the DLB half of the driver are mirror images. The clamp is two 1.2 um fingers at the right end of the driver row, sharing their VREF contact.
 - The bank is one row of seven identical units, weights in the order 4 2 4 1 4 2 4 (units 3, 1, 4, 0, 5, 2 and 6). Each unit stacks its plate MIM under its NBL MIM, the midpoint rises through a TopVia1 beside the caps, and one TopMetal1 strip joins every NBL plate. The bank's gates and keepers sit under the array, and the plate buses run on Metal4.
 - A channel at the left carries VSS, VDD and BOOST on vertical Metal2, and every block's supply and BOOST straps run to it on Metal3. DL, DLB and ASSIST step between blocks on Metal3 with a Via2 at each end. NBL leaves the driver's source rail and crosses to the bank's tap at its right end on Metal3.
 - Substrate and well ties are drawn in every block. The worst LU.b distance is 15.05 um (rules/lub.py, below).
@@ -32,8 +32,8 @@ From `signoff extract signoff/wcol.toml wcol` (capacitance only, as signed off),
 |---|---|
 | BL, BLB | 10.57, 10.58 |
 | DL, DLB | 2.76, 2.89 |
-| NBL | 8.82, of which about 2.9 fF couples to the bank's midpoints |
-| BOOST | 8.91 |
+| NBL | 9.42, of which about 2.9 fF couples to the bank's midpoints |
+| BOOST | 8.86 |
 
 The nbl bench reads Cp, the capacitance that the bank pulls below ground (the written bit line, the data line and NBL with their junctions), from the NBL step at the plate edge.
 

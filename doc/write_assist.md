@@ -2,7 +2,9 @@
 
 The write driver pulls the low-going data line to NBL, and NBL rests on the write reference VREF (VSS in the array) through the clamp. During the boost window the clamp opens, if the trim code is nonzero, and the bank's plates fall, so NBL and the selected bit line are pushed below VSS. The bank holds seven units (weights 1, 2 and 4), each two 1.5 um MIMs in series, and every unit stays connected to NBL at every code, so the step per code is VDD·u/(Cp + 7u).
 
-The undershoot is a pulse. The clamp opens two gates after BOOST, the plates fall seven gates after it, and the clamp closes again seven inverter stages after BOOST, about 0.3 ns after the plate edge at slow. While NBL floats, a cell that has not flipped yet pushes its pull-up current into it, so a long float cost a low code more margin than its units gave back (doc/design_failures.md, "Code 1 wrote worse than code 0"). Once the clamp has closed again, the write goes on at VREF until the word line falls, as it does at code 0.
+The undershoot is a pulse. The clamp opens two gates after BOOST, the plates fall seven gates after it, and the clamp closes again seven inverter stages after BOOST, about 0.4 ns after the weight-1 plate's half swing at slow and 0.1 ns at fast (reclamp_gap_ps). The clamp's NAND3 has 0.9 um NMOS, because three 0.45 um devices in series opened the clamp only with the plate edge at 1.08 V and not at all at 0.7 V (doc/design_failures.md, "Clamp stayed closed at low supply"). While NBL floats, a cell that has not flipped yet pushes its pull-up current into it, so a long float cost a low code more margin than its units gave back (doc/design_failures.md, "Code 1 wrote worse than code 0"). Once the clamp has closed again, the write goes on at VREF until the word line falls, as it does at code 0.
+
+The clamp is two 1.2 um fingers. Besides holding NBL at VREF, it carries the pull-down's current to VREF while the bit line discharges. With VREF raised, as in the margin benches, the clamp and the pull-down have little gate drive left, and a single 0.6 um clamp left the bit line well above its final level when the plates fell, so the boost was spent on the discharge (doc/design_failures.md, "Raised VREF spent the boost on the discharge").
 
 The boost window is the macro's own. BOOST rises one sdelay after ACT, and the word line falls one sdelay later, about 1.7 ns after BOOST at slow. WE ends with BOOST, and PREB waits twelve stages more, so the pull-down has let go before precharge starts.
 
@@ -12,57 +14,86 @@ Every write-assist bench of sram64x4.toml runs one write column (the drawn and e
 
 The operating point is solved with the `.ic` states held, rather than with `uic`. Each run is one mismatch sample and keeps its draw across `alterparam` and `reset`.
 
-- nbl loops the code 0 to 7 in one run. The undershoot of the bit line is its lowest value from BOOST rising to the word line falling. The extraction is capacitance only, so the bit line is one node and its far cell and mux end read the same. After the word line falls, the mux is off and the bit line floats until precharge, and the falling word and select lines couple it some tens of mV below VSS at every code, so that dip is left out of the window. The code-0 figure is the start of those falling edges. end_mv is the undershoot at BOOST falling, at code 7. unselected_flips counts the other cells of the column that end flipped at code 7. nbl_after_mv is the highest NBL after BOOST falls. The deck fails if the far cell is not written at any code.
+- nbl loops the code 0 to 7 in one run. The undershoot of the bit line is its lowest value from BOOST rising to the reclamp, the clamp's gate rising again through VDD/2. At code 0 the clamp never opens, and EARLY falling ends the window. The extraction is capacitance only, so the bit line is one node and its far cell and mux end read the same. After the word line falls, the mux is off and the bit line floats until precharge, and the falling word and select lines couple it some tens of mV below VSS at every code, so that dip is left out. step_ratio is the smallest rise from one code to the next over the mean rise from code 0 to 7. At code 7, nbl_mv and dlb_mv are the lowest NBL and DLB from BOOST rising to the end of the run, end_mv is the undershoot at BOOST falling, and reclamp_gap_ps is the reclamp less the weight-1 plate's half swing. unselected_flips counts the other cells of the column that end flipped at code 7. nbl_after_mv is the highest NBL after BOOST falls. The deck fails if the far cell is not written at any code.
 - Cp comes from the NBL step as the plates fall at code 7, with Cp = 7u(VDD/ΔV - 1). The unit u is half the charge that a bench copy of one unit MIM takes from VDD. The cell drains NBL during the plate edge, so Cp reads slightly high.
 - wmargin raises VREF, which lifts the whole assisted low level (clamp and pull-down alike), and bisects for the highest VREF that still writes the far cell within the macro's own word-line pulse, at the production code. The range is -0.16 to +0.64 V in 8 steps, so the resolution is 3.1 mV. A write counts when Q is above QB by more than VDD/2 at 8 ns. The deck fails if the bisection never moves one of its bounds.
-- wcode runs the same bisection at code 0 on nominal devices at slow. It then writes the far cell at codes 0 to 3 with VREF at 0.232 V, the failing case of the first cut, and again with VREF at code 0's own margin on this circuit.
+- wcode runs on nominal devices at slow. It takes the code-7 far-cell undershoot with VREF at VSS over the nbl window, then the same bisection as wmargin at codes 0 and 7, in eleven steps (0.4 mV). gain_ratio is the margin gained from code 0 to code 7 over that undershoot. It then writes the far cell at codes 0 to 3 with VREF at 0.232 V, the failing case of the first cut, and again with VREF at code 0's own margin on this circuit.
 - trim (benches/trim.py with the deck benches/trim_write.sp) runs the same bisection at every code on nominal devices at slow and prints the smallest rise of the margin from one code to the next, then 30 mismatch samples at code 0, and the picks described under Trim code.
 - colnbl (signoff/wcol.toml) drives the drawn column alone at the top code, with every control line from a bench source through its driver's output resistance and a 100 ps edge, and the data lines loaded by the devices of the undrawn blocks that touch them.
 
 ## Undershoot
 
-With the column extracted, nominal devices, `signoff run signoff/sram64x4.toml` (nbl bench):
+With the column extracted, nominal devices, `signoff sim signoff/sram64x4.toml nbl --corner C --samples 0` at each corner (fast at -40 C from the fast run's second temperature):
 
-| Corner | top_far_mv | min_step_mv | unselected_flips | end_mv | cp_ff | mid_min_mv | nbl_after_mv |
-|---|---|---|---|---|---|---|---|
-| typical | 166.0 | 20.6 | 0 | 31.2 | 52.1 | 590.5 | 215.2 |
-| slow | 139.5 | 15.7 | 0 | 29.7 | 53.5 | 538.9 | 174.4 |
-| fast | 169.0 | 4.9 | 0 | 26.7 | 55.7 | 680.2 | 275.2 |
-| sf_cold | 138.9 | 14.3 | 0 | 30.6 | 50.8 | 546.6 | 192.6 |
-| fs_hot | 157.1 | 18.4 | 0 | 24.0 | 53.6 | 524.8 | 198.2 |
-| fast, -40 C | 189.3 | 15.1 | 0 | 35.9 | 51.9 | 651.4 | 263.6 |
+| Corner | top_far_mv | step_ratio | nbl_mv | dlb_mv | reclamp_gap_ps | unselected_flips | end_mv | cp_ff | mid_min_mv | nbl_after_mv |
+|---|---|---|---|---|---|---|---|---|---|---|
+| typical | 173.8 | 0.93 | 229.0 | 207.3 | 256 | 0 | 30.9 | 52.6 | 580.1 | 63.5 |
+| slow | 143.1 | 0.90 | 185.4 | 171.2 | 425 | 0 | 29.4 | 53.0 | 542.8 | 47.0 |
+| fast | 196.0 | 0.87 | 272.1 | 240.2 | 171 | 0 | 26.5 | 52.8 | 632.9 | 91.1 |
+| sf_cold | 146.9 | 0.88 | 192.4 | 176.2 | 290 | 0 | 30.7 | 51.3 | 535.8 | 56.7 |
+| fs_hot | 159.2 | 0.92 | 213.9 | 194.1 | 349 | 0 | 23.7 | 55.5 | 517.0 | 59.1 |
+| fast, -40 C | 208.0 | 0.93 | 279.4 | 252.9 | 157 | 0 | 35.8 | 51.5 | 617.7 | 84.1 |
 
-Undershoot by code (far_mv_0 to far_mv_7, mV), same run:
+Undershoot by code (far_mv_0 to far_mv_7, mV), same runs:
 
 | Corner | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| typical | 10.7 | 31.3 | 53.7 | 76.6 | 100.0 | 121.4 | 144.2 | 166.0 |
-| slow | 10.3 | 32.7 | 52.2 | 70.3 | 86.0 | 103.2 | 121.8 | 139.5 |
-| fast | 13.3 | 18.2 | 41.5 | 65.1 | 94.0 | 118.9 | 144.1 | 169.0 |
-| sf_cold | 11.8 | 26.2 | 44.9 | 62.6 | 83.4 | 101.5 | 119.0 | 138.9 |
-| fs_hot | 10.0 | 28.3 | 50.0 | 71.0 | 94.5 | 115.4 | 136.9 | 157.1 |
+| typical | 0.0 | 31.2 | 55.1 | 78.2 | 102.1 | 125.6 | 150.0 | 173.8 |
+| slow | 0.1 | 26.5 | 46.1 | 64.4 | 85.6 | 104.1 | 124.1 | 143.1 |
+| fast | -0.3 | 33.7 | 62.0 | 89.3 | 118.0 | 145.2 | 171.5 | 196.0 |
+| sf_cold | 0.1 | 28.7 | 48.3 | 66.9 | 87.6 | 106.1 | 126.5 | 146.9 |
+| fs_hot | -0.1 | 27.4 | 50.1 | 72.1 | 94.3 | 116.1 | 138.4 | 159.2 |
+| fast, -40 C | 0.0 | 38.2 | 65.8 | 93.5 | 122.6 | 150.4 | 179.2 | 208.0 |
 
-Every undershoot row holds: undershoot_top (at least 120 mV) by 19 mV at sf_cold and slow, undershoot_top_fast (at most 300 mV) by 111 mV, undershoot_monotonic by 3.9 mV at fast, where the reclamp keeps code 1 short, and write_disturb with no flip. The drawn column alone (colnbl) gives 140.7 to 173.0 mV.
+Every undershoot row holds: undershoot_top (at least 120 mV) by 23 mV at slow, undershoot_top_fast (at most 300 mV) by 92 mV, NBL and DLB at fast (at most 300 mV, own rows nbl_depth_fast and dlb_depth_fast) by 21 and 47 mV at -40 C, undershoot_monotonic by 17 mV, the smallest step against half the mean step (own row undershoot_step_evenness) at 0.87 at fast, and write_disturb with no flip. Code 0 reads zero, since its clamp never opens and the window ends before the word line falls.
 
-nbl_after_mv is the bank's plates rising when BOOST falls, against the closed clamp. The pull-down has let go by then, so the bump stays on NBL and does not reach the bit line.
+nbl_after_mv is the bank's plates rising when BOOST falls, against the closed clamp. The pull-down has let go by then, so the bump stays on NBL and does not reach the bit line. The 2.4 um clamp holds it to 47 to 91 mV, against 174 to 275 mV with the 0.6 um clamp.
 
 ### Bound on Cp
 
-The drawn column puts about 53.5 fF on the pulled-down node at slow, against about 33 fF for the schematic without wiring. Capacitance added to the written bit line in a copy of the nbl deck at slow, code 7, gave 139.5 mV (+0 fF), 129.1 mV (+8 fF), 119.8 mV (+16 fF) and 114.7 mV (+20 fF), so undershoot_top at slow holds while Cp stays under about 69 fF, about 15 fF above the drawn column. The unit was raised from 1.3 to 1.5 um for that margin, after the column's wires had been extracted with 1.4 um units (129.6 mV at slow). The units cost 14 MIMs of 2.25 um2. The bound at fast is far away: 189.3 mV at -40 C against 300 mV.
+The drawn column puts about 53 fF on the pulled-down node at slow, against about 33 fF for the schematic without wiring. With the 0.6 um clamp, capacitance added to the written bit line in a copy of the nbl deck at slow, code 7, gave 139.5 mV (+0 fF), 129.1 mV (+8 fF), 119.8 mV (+16 fF) and 114.7 mV (+20 fF), so undershoot_top at slow held while Cp stayed under about 69 fF. That sweep was not repeated with the wider clamp, which starts from 143.1 mV. The unit was raised from 1.3 to 1.5 um for that margin, after the column's wires had been extracted with 1.4 um units (129.6 mV at slow). The units cost 14 MIMs of 2.25 um2. The bound at fast is closer. Since the clamp opens fully before the plate edge, NBL reaches 279.4 mV at fast, -40 C, against 300 mV. By the step formula, a Cp about 4 fF smaller would reach the limit.
 
 ## Write margin
 
-The margin at slow with the production code (5), from the wmargin bench with 30 fixed-seed samples, column extracted, in the same sign-off run:
+The margin at slow with the production code (5), from `signoff sim signoff/sram64x4.toml wmargin --corner slow --samples 4`, column extracted:
 
 | Figure | Value (mV) |
 |---|---|
-| Mean | 281.3 |
-| Sigma | 12.5 |
-| Mean less 3 sigma | 243.2 |
+| Lowest and highest sample | 324.4 and 343.1 |
+| Mean less 3 sigma of the 4 samples | 307.2 |
 
-The locked minimum is 50 mV. At slow with nominal devices and VREF at VSS, the far cell flips before BOOST rises, so the assist plays no part in that write. It matters only once VREF is high enough to slow the write past the start of the boost, which is what the margin measures.
+The locked row takes 30 samples. That run was last made with the 0.6 um clamp (mean 281.3 mV, mean less 3 sigma 243.2 mV) and has not been repeated. The locked minimum is 50 mV. At slow with nominal devices and VREF at VSS, the far cell flips before BOOST rises, so the assist plays no part in that write. It matters only once VREF is high enough to slow the write past the start of the boost, which is what the margin measures.
+
+### Gain of the assist
+
+From `signoff sim signoff/sram64x4.toml wcode --corner slow --samples 0` (nominal devices, column extracted, both margins bisected in eleven steps):
+
+| Figure | Value |
+|---|---|
+| margin_mv_0 | 258.75 mV |
+| margin_mv_7 | 361.88 mV |
+| gain_mv | 103.13 mV |
+| undershoot_mv_7 | 142.15 mV |
+| gain_ratio | 0.725 |
+
+The own row assist_gain_ratio asks at least 0.7. The single 0.6 um clamp gave 0.55 (76.6 mV for 139.5 mV), and the 2.4 um clamp with the 0.45 um NAND3 gave 0.76 for a shallower 137.7 mV. Codes 0 to 3 all write at 0.232 V and at code 0's own margin (code_one_case and code_zero_level).
+
+### Boost against the write
+
+BOOST is still timed by ACTD. The table gives one write of code 7 at slow, -40 C, VREF at VSS and nominal devices, from a copy of the nbl deck on the extracted column with VDD stepped and a 40 ns run. Times are from the start of the run, and CLK rises at 0.5 ns. The flip is Q crossing QB.
+
+| VDD (V) | Word line up (ns) | Flip (ns) | BOOST (ns) | Plates (ns) | Word line down (ns) | Lowest BLB (mV) | Lowest NBL (mV) |
+|---|---|---|---|---|---|---|---|
+| 1.08 | 1.68 | 2.10 | 2.60 | 3.19 | 4.33 | -143 | -186 |
+| 0.9 | 2.76 | 3.60 | 3.94 | 5.10 | 6.74 | -119 | -151 |
+| 0.8 | 4.48 | 6.01 | 5.79 | 7.87 | 10.04 | -103 | -126 |
+| 0.7 | 10.03 | 13.75 | 11.04 | 15.90 | 19.13 | -86 | -105 |
+
+The nominal cell flips before the plates fall at every supply, by 1.1 ns at 1.08 V and 2.2 ns at 0.7 V, so the boost reaches only a cell whose write is slow, as in the margin benches. The plates fall while the word line is still high, at least 1.1 ns before it falls, and the clamp opens before the plate edge at every supply in the table. The six-stage plate chain takes most of the time, 4.9 ns at 0.7 V. A boost fired from the data line did not help (doc/design_failures.md, "Boost fired from the data line bought less margin").
 
 ## Trim code
+
+The figures of this section come from the trim bench with the 0.6 um clamp and the 0.45 um NAND3, and the trim bench has not been run since they were widened.
 
 The trim bench measures, at slow on the extracted column, the nominal write margin of every code by the wmargin bench's bisection, and the sigma of the far cell's flip level over 30 fixed-seed samples at code 0 on the kit's mismatch sections. It writes both into the model's parameter file, runs the controller around the model in Icarus and compares the pick with benches/trim_code.inc. Figures from `signoff sim` of the trim bench at slow:
 
