@@ -122,8 +122,9 @@ simulation of the schematic unless it says otherwise.
   the window at EARLY falling read about -0.8 mV at every code, because EARLY falls with the plate
   edge and the clamp closes about three gates later.
 - Fix: the window ends when the clamp's gate rises again, and at code 0, where the clamp never
-  opens, at EARLY falling. Code 0 now reads -0.04 to -0.4 mV and the smallest step is at least
-  0.78 of the mean step at every corner that was run.
+  opens, at EARLY falling. Code 0 now reads between -0.3 and +0.1 mV, and the smallest step is
+  at least 0.87 of the mean step at the five corners and at fast, -40 C (nbl bench, final
+  circuit).
 
 ## Raised VREF spent the boost on the discharge
 
@@ -135,7 +136,8 @@ simulation of the schematic unless it says otherwise.
   instead of pushing the line below the level it would have reached anyway.
 - Fix: the clamp is two fingers of 1.2 um. The bit line is down by the plate edge, and the
   margin rises from 258.8 mV at code 0 to 363.4 mV at code 7, 0.76 of the 137.7 mV undershoot.
-  A 1.2 um clamp gave 0.64 (scratch run, seven-step bisections).
+  A 1.2 um clamp gave 0.64 (scratch run, seven-step bisections). Once the clamp's NAND3 was
+  widened (below), the undershoot grew to 142.1 mV and the ratio is 0.725.
 
 ## Boost fired from the data line bought less margin
 

@@ -2,9 +2,9 @@
 
 The write driver pulls the low-going data line to NBL, and NBL rests on the write reference VREF (VSS in the array) through the clamp. During the boost window the clamp opens, if the trim code is nonzero, and the bank's plates fall, so NBL and the selected bit line are pushed below VSS. The bank holds seven units (weights 1, 2 and 4), each two 1.5 um MIMs in series, and every unit stays connected to NBL at every code, so the step per code is VDD·u/(Cp + 7u).
 
-The undershoot is a pulse. The clamp opens two gates after BOOST, the plates fall seven gates after it, and the clamp closes again seven inverter stages after BOOST, about 0.4 ns after the weight-1 plate's half swing at slow and 0.1 ns at fast (reclamp_gap_ps). The clamp's NAND3 has 0.9 um NMOS, because three 0.45 um devices in series opened the clamp only with the plate edge at 1.08 V and not at all at 0.7 V (doc/design_failures.md, "Clamp stayed closed at low supply"). While NBL floats, a cell that has not flipped yet pushes its pull-up current into it, so a long float cost a low code more margin than its units gave back (doc/design_failures.md, "Code 1 wrote worse than code 0"). Once the clamp has closed again, the write goes on at VREF until the word line falls, as it does at code 0.
+The undershoot is a pulse. The clamp opens two gates after BOOST, the plates fall seven gates after it, and the clamp closes again seven inverter stages after BOOST, about 0.4 ns after the weight-1 plate's half swing at slow and 0.16 ns at fast (reclamp_gap_ps). The clamp's NAND3 has 0.9 um NMOS, because three 0.45 um devices in series opened the clamp only with the plate edge at 1.08 V and not at all at 0.7 V (Design failures, "Clamp stayed closed at low supply"). While NBL floats, a cell that has not flipped yet pushes its pull-up current into it, so a long float cost a low code more margin than its units gave back (Design failures, "Code 1 wrote worse than code 0"). Once the clamp has closed again, the write goes on at VREF until the word line falls, as it does at code 0.
 
-The clamp is two 1.2 um fingers. Besides holding NBL at VREF, it carries the pull-down's current to VREF while the bit line discharges. With VREF raised, as in the margin benches, the clamp and the pull-down have little gate drive left, and a single 0.6 um clamp left the bit line well above its final level when the plates fell, so the boost was spent on the discharge (doc/design_failures.md, "Raised VREF spent the boost on the discharge").
+The clamp is two 1.2 um fingers. Besides holding NBL at VREF, it carries the pull-down's current to VREF while the bit line discharges. With VREF raised, as in the margin benches, the clamp and the pull-down have little gate drive left, and a single 0.6 um clamp left the bit line well above its final level when the plates fell, so the boost was spent on the discharge (Design failures, "Raised VREF spent the boost on the discharge").
 
 The boost window is the macro's own. BOOST rises one sdelay after ACT, and the word line falls one sdelay later, about 1.7 ns after BOOST at slow. WE ends with BOOST, and PREB waits twelve stages more, so the pull-down has let go before precharge starts.
 
@@ -89,7 +89,7 @@ BOOST is still timed by ACTD. The table gives one write of code 7 at slow, -40 C
 | 0.8 | 4.48 | 6.01 | 5.79 | 7.87 | 10.04 | -103 | -126 |
 | 0.7 | 10.03 | 13.75 | 11.04 | 15.90 | 19.13 | -86 | -105 |
 
-The nominal cell flips before the plates fall at every supply, by 1.1 ns at 1.08 V and 2.2 ns at 0.7 V, so the boost reaches only a cell whose write is slow, as in the margin benches. The plates fall while the word line is still high, at least 1.1 ns before it falls, and the clamp opens before the plate edge at every supply in the table. The six-stage plate chain takes most of the time, 4.9 ns at 0.7 V. A boost fired from the data line did not help (doc/design_failures.md, "Boost fired from the data line bought less margin").
+The nominal cell flips before the plates fall at every supply, by 1.1 ns at 1.08 V and 2.2 ns at 0.7 V, so the boost reaches only a cell whose write is slow, as in the margin benches. The plates fall while the word line is still high, at least 1.1 ns before it falls, and the clamp opens before the plate edge at every supply in the table. The six-stage plate chain takes most of the time, 4.9 ns at 0.7 V. A boost fired from the data line did not help (Design failures, "Boost fired from the data line bought less margin").
 
 ## Trim code
 
