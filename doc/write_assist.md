@@ -93,7 +93,7 @@ The nominal cell flips before the plates fall at every supply, by 1.1 ns at 1.08
 
 ## Trim code
 
-The figures of this section come from the trim bench with the 0.6 um clamp and the 0.45 um NAND3, and the trim bench has not been run since they were widened.
+The figures of this section come from the trim bench with the 0.6 um clamp and the 0.45 um NAND3, and the trim bench has not been run since they were widened. A copy of its nominal bisection (eight steps, slow, extracted column) on the present circuit gave 258.8, 280.6, 302.5, 315.0, 330.6, 340.0, 352.5 and 361.9 mV for codes 0 to 7. The smallest rise is 9.4 mV, and four codes add only 46.9 mV from code 2, so five codes are still the fewest that add 50 mV from every code and the pick stays at code 5.
 
 The trim bench measures, at slow on the extracted column, the nominal write margin of every code by the wmargin bench's bisection, and the sigma of the far cell's flip level over 30 fixed-seed samples at code 0 on the kit's mismatch sections. It writes both into the model's parameter file, runs the controller around the model in Icarus and compares the pick with benches/trim_code.inc. Figures from `signoff sim` of the trim bench at slow:
 
