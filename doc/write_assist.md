@@ -45,7 +45,7 @@ Undershoot by code (far_mv_0 to far_mv_7, mV), same runs:
 | fs_hot | -0.1 | 27.4 | 50.1 | 72.1 | 94.3 | 116.1 | 138.4 | 159.2 |
 | fast, -40 C | 0.0 | 38.2 | 65.8 | 93.5 | 122.6 | 150.4 | 179.2 | 208.0 |
 
-Every undershoot row holds: undershoot_top (at least 120 mV) by 23 mV at slow, undershoot_top_fast (at most 300 mV) by 92 mV, NBL and DLB at fast (at most 300 mV, own rows nbl_depth_fast and dlb_depth_fast) by 21 and 47 mV at -40 C, undershoot_monotonic by 17 mV, the smallest step against half the mean step (own row undershoot_step_evenness) at 0.87 at fast, and write_disturb with no flip. Code 0 reads zero, since its clamp never opens and the window ends before the word line falls.
+Every undershoot row holds: undershoot_top (at least 120 mV) by 23 mV at slow, undershoot_top_fast (at most 300 mV) by 92 mV, NBL and DLB at fast (at most 300 mV, own rows nbl_depth_fast and dlb_depth_fast) by 21 and 47 mV at -40 C, undershoot_monotonic by 17 mV, the smallest step against half the mean step (own row undershoot_step_evenness) at 0.87 at fast, and write_disturb with no flip. Code 0 reads zero, since its clamp never opens and the window ends before the word line falls. The drawn column alone (colnbl, `signoff run signoff/wcol.toml`) gives 142.0 mV at slow to 195.3 mV at fast.
 
 nbl_after_mv is the bank's plates rising when BOOST falls, against the closed clamp. The pull-down has let go by then, so the bump stays on NBL and does not reach the bit line. The 2.4 um clamp holds it to 47 to 91 mV, against 174 to 275 mV with the 0.6 um clamp.
 
