@@ -159,9 +159,11 @@ let flips = flips + (q14 gt qb14)
 * STEP EVENNESS
 let mean_step = (top_far - $first)/7
 let step_ratio = $minstep/mean_step
+
+* DEPTH AND RECLAMP AT CODE 7
 let nbl_mv = -1000*nbl_deep
-let gap_ps = 1e12*(reclamp - plate_one)
 let dlb_mv = -1000*dlb_deep
+let gap_ps = 1e12*(reclamp - plate_one)
 
 echo "top_far_mv = $&top_far"
 echo "top_near_mv = $&top_near"
