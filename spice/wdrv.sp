@@ -21,7 +21,7 @@ MPD1 DLB G1 NBL VSS sg13_lv_nmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=
 MPD0 DL G0 NBL VSS sg13_lv_nmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u   $ same as MPD1
 
 * RECLAMP
-* The clamp closes again about 0.3 ns after the plates fall at slow. A cell that has not flipped yet
+* The clamp closes again about 0.4 ns after the plates fall at slow. A cell that has not flipped yet
 * pushes its current into the floating NBL, and a longer float cost code 1 more margin than its
 * unit gave back (nine stages still did at slow). Seven stages track the bank's six-stage plate
 * chain over the corners.
@@ -37,7 +37,7 @@ XR7 R6 EARLY VDD VSS inv
 * VREF is the low reference of the write, VSS in the array; the write-margin bench raises it.
 * The clamp opens only while BOOST is high and a code is set, so at code 0 its falling gate never
 * couples NBL below VSS.
-XCN BOOST ASSIST EARLY CLOB VDD VSS nand3 wn=0.45u wp=0.3u   $ light load, speed set by the stages after it
+XCN BOOST ASSIST EARLY CLOB VDD VSS nand3 wn=0.9u wp=0.3u   $ three in series; with 0.45u CLOB took 0.4 ns to fall at slow and never fell at 0.7 V
 
 XCI CLOB CLO VDD VSS inv wn=0.3u wp=0.6u   $ one PMOS gate of 0.6u
 XCD1 CLOB CD1 VDD VSS inv
@@ -51,5 +51,6 @@ XCS CLOB CLOD CLS VDD VSS nor2
 MCGP CLG CLO VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u  $ closes the clamp within 50 ps at the end of the window
 MCGS CLG CLS VSS VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u  $ empties the gate within 20 ps, during the pulse CLS (about three gates)
 MCGN CLG CLOD NBL VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ holds the gate at NBL through the boost
-MCL NBL CLG VREF VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u  $ the write current is spent before BOOST, so a small clamp holds NBL; small gate and drain charge on NBL
+MCL1 NBL CLG VREF VSS sg13_lv_nmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u  $ with the pull-down, sets the write speed once VREF is raised
+MCL2 NBL CLG VREF VSS sg13_lv_nmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u  $ second finger of MCL1
 .ends wdrv
