@@ -32,12 +32,13 @@ png: gds
 	$(LAYOUT_PYTHON) layout/png.py build/gds/wcol.gds doc/wcol_layout.png
 
 # DATASHEET PLOTS
-# From the last sign-off run of sram64x4.toml; matplotlib lives in a venv under build/.
+# From the last sign-off run of sram64x4.toml and the last make vmin-sweep; matplotlib lives in a venv
+# under build/.
 PLOT_SPEC ?= build/signoff/sram64x4/spec
 plots: png
 	[ -x build/plotenv/bin/python ] || $(PYTHON) -m venv build/plotenv
 	build/plotenv/bin/python -c "import matplotlib" 2>/dev/null || build/plotenv/bin/pip install --quiet matplotlib
-	build/plotenv/bin/python doc/plots.py $(PLOT_SPEC) doc/plots
+	build/plotenv/bin/python doc/plots.py $(PLOT_SPEC) build/vmin_sweep.csv doc/plots
 
 signoff: gds
 	@status=0; for config in $(RUNS); do \

@@ -25,6 +25,10 @@ FAR_WORD = 60                         # row 15, way 0
 NEAR_WORD = 56                        # row 14, way 0
 WORDS = 64
 SIMULATORS = 2                        # ngspice runs at once
+# The model's timing windows take the timing deck's searches in two fewer runs each, at a quarter of
+# the timing bench's resolution (20 ps for setup and hold, 60 ps for the phases, 0.375 ns for the
+# cycle), which nearly halves the deck's time at each corner.
+TIMING_SETTINGS = {"steps": 4, "edgesteps": 2}
 
 
 class BenchError(Exception):
@@ -259,7 +263,7 @@ def characterise(runner, timing_deck):
                                       {"wlen_edge_ns": control["wlen_edge_ns"]})
             cell_run = pool.submit(runner.ngspice, "cell", BENCHES / "model_cell.sp",
                                    ("leak_one_na", "leak_zero_na"))
-            timing_run = pool.submit(runner.ngspice, "timing", timing_deck, TIMING_KEYS)
+            timing_run = pool.submit(runner.ngspice, "timing", timing_deck, TIMING_KEYS, settings=TIMING_SETTINGS)
             decoder = decoder_run.result()
             access = access_run.result()
             sense_run = pool.submit(runner.ngspice, "sa", BENCHES / "model_sa.sp", ("sae_q_one_ns", "sae_q_zero_ns"),

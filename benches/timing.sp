@@ -137,6 +137,7 @@ save xc.idle xw.xc_x15_q xw.xc_x15_qb xw.xc_x14_q xw.xc_x14_qb
 set steps = 6
 set edgesteps = 4
 set tstep = 100p
+* BENCH SETTINGS
 let supply = @vdd[dc]
 let value = @vsetupedge[dc]
 set setupedge = "$&value"

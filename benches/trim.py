@@ -18,7 +18,7 @@ GUARD_MV = 50.0              # write margin that the guard step must add
 NOMINAL_WINDOW = (-0.16, 0.64)
 NOMINAL_STEPS = 8            # 3.125 mV, as the wmargin bench
 SAMPLE_HALF_WINDOW = 0.1     # about the nominal flip level of the sigma code
-SAMPLE_STEPS = 6             # 3.125 mV
+SAMPLE_STEPS = 5             # 6.25 mV, which adds about 0.1 mV to a 17 mV sigma
 SIGMA_CODE = 0               # the first code that the controller tries
 MISMATCH_LIBS = ("cornerMOSlv.lib", "cornerMOShv.lib", "cornerRES.lib", "cornerCAP.lib", "cornerHBT.lib")
 

@@ -27,13 +27,15 @@ VREF vref 0 {vref}
 set num_threads=1
 save v(vdd) v(xw.xc_x15_q) v(xw.xc_x15_qb)
 set tend = 8n
-set steps = 8
+set steps = 6
 
 * BISECTION
 * The write low moves up with VREF, through the clamp and the pull-down alike. A write
 * counts when the far cell has flipped by the end of the run, well after precharge returns.
-set low = -0.16
-set high = 0.64
+* The window holds the production code's samples (about 0.32 to 0.36 V at slow) with room on both
+* sides; a sample outside it stops the deck. Six steps resolve 4 mV.
+set low = 0.20
+set high = 0.456
 repeat $steps
   let middle = ($low + $high)/2
   set middle = "$&middle"
@@ -50,11 +52,11 @@ repeat $steps
   end
 end
 
-if $low = -0.16
+if $low = 0.20
   echo "error: the far cell was not written at any VREF"
   quit 1
 end
-if $high = 0.64
+if $high = 0.456
   echo "error: the far cell was written at every VREF"
   quit 1
 end

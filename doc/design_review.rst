@@ -30,8 +30,7 @@ Findings of the first review
      - serious
      - The model passes a code when the cell at mean less 3 sigma flips, with the measured margin
        of that code, and the guard step is G codes that add at least 50 mV (see R26).
-     - write_margin (wmargin bench), trim_code and the own rows pick_margin and
-       stressed_pick_margin (trim bench)
+     - write_margin (wmargin bench), trim_code and the own row pick_margin (trim bench)
    * - R3
      - The trim bench could not see sigma, because rows without samples load nominal models.
      - serious
@@ -219,11 +218,9 @@ circuit as it stands now.
      - With VREF at VSS the far cell flips before BOOST rises, so no row sees the assist decide
        anything, and a controller that never steps would still pass trim_code.
      - serious
-     - The trim bench repeats the pick with VREF raised halfway between the 3-sigma levels of
-       codes 1 and 2 (or 0 and 1, the wider gap), and checks on nominal transistors with VREF a
-       further 3 sigma up that the first code that writes is the model's first pass.
-     - own rows stressed_first_pass, stressed_agreement, stressed_check_distance and
-       stressed_pick_margin (trim bench, slow)
+     - First a stressed pick with VREF raised, whose rows held by construction (R32). It was
+       replaced by the trim at a supply between the shifted cell's write Vmins (R47).
+     - see R47
    * - R21
      - The latches closed 0.46 to 0.71 ns after CLK, so the next cycle's inputs from a flip-flop
        on the same clock could be taken into the running access.
@@ -278,9 +275,8 @@ circuit as it stands now.
    * - R27
      - The model's credit per code did not match the transistors.
      - serious
-     - The model takes the measured nominal write margin of each code at that VDD, and the
-       stressed VREF comes from the trim bench's own 3-sigma figure.
-     - stressed_first_pass, stressed_agreement, stressed_check_distance (trim bench)
+     - The model takes the measured nominal write margin of each code at that VDD.
+     - margin_by_code and trim_code (trim bench); the low-supply trim's agreement rows (R47)
    * - R28
      - Closing the latches from the clock could still leave 0.2 ns of hold time, and tied
        precharge to CLK falling.
@@ -299,3 +295,154 @@ circuit as it stands now.
        and access benches, the trim bench's samples and margins run on that one column, and the
        margin by code moved from the wcode bench to the trim bench so it is simulated once.
      - the README's CPU times and CI wall time
+
+Findings on the drawn column, the model and the trim
+----------------------------------------------------
+
+After the write column was drawn and the model, the controller and the trim landed, the netlists,
+benches and layout were reviewed again with short scratch decks, and the next steps were read
+before they were built. R35 to R41 concern the model across supply and the whole macro drawn,
+which come later. Each of them says so and stands in no row yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R30
+     - A rising D moving 0.1 ns after CLK was still taken at slow with a 300 ps CLK edge (hold
+       0.146 ns), and the hold row moved only a falling D.
+     - serious
+     - See R44.
+     - hold_time (hold bench, the worse input edge at a 300 ps CLK edge, slow, fast and
+       sf_cold), timing_hold_cen, _wen, _a, _d (timing bench at a 300 ps edge), and
+       `make timing-table` (doc/timing.md)
+   * - R31
+     - The far cell flips 0.4 to 0.7 ns before the negative pulse, code 0 always writes, and the
+       controller returns 0 plus the guard on every die.
+     - serious
+     - The cell stands (R43). The clamp grew to two 1.2 um fingers, so the bit line is down by
+       the plate edge even with VREF raised, and 72.5% of the code-7 undershoot becomes write
+       margin at slow. The assist's worth is shown as the write Vmin it buys, and the trim is
+       shown deciding at a supply between the Vmins of codes 0 and 7 (R47).
+     - own rows assist_gain_ratio (wcode bench), vmin_code0_mv, vmin_code7_mv and the stretch
+       row vmin_gain_mv (vmin bench), and the low-supply trim's rows (`make trim-low`)
+   * - R32
+     - The stressed pick held by construction: its reference sat between the 3-sigma levels of
+       codes 1 and 2, and its transistor check was the same nominal write.
+     - serious
+     - The stressed pick and its four rows are gone. The trim at a supply between the shifted
+       cell's write Vmins replaces it, with a cell shifted from the kit's figures rather than
+       from the sampled sigma (R47).
+     - the low-supply trim's rows (`make trim-low`)
+   * - R33
+     - nbl measured top_near on BLB, while NBL and DLB went deeper (268.6 and 233.2 mV at fast,
+       -40 C).
+     - serious
+     - The nbl bench prints the lowest NBL and DLB at code 7 from BOOST to the end of the run.
+     - own rows nbl_depth_fast and dlb_depth_fast, at most 300 mV at fast, -40 and 125 C
+   * - R34
+     - Code 0's undershoot figure was the word line's falling edge, and code 1 gave 18.2 mV
+       against 23 to 29 mV a code above it at fast.
+     - minor
+     - Each code's undershoot is taken from BOOST rising to the reclamp (to EARLY falling at
+       code 0, whose clamp never opens). The wider clamp and its faster NAND3 open the clamp
+       well before the plate edge, and the reclamp comes 157 to 425 ps after the weight-1
+       plate's half swing at every corner.
+     - own row undershoot_step_evenness (smallest step against half the mean step, every
+       corner)
+   * - R35
+     - The model's read validity came from the access run it is compared with.
+     - serious
+     - Later work, with the model across supply.
+     - not yet
+   * - R36
+     - The model works at one supply.
+     - serious
+     - Later work. The low-supply trim writes at the low supply with margins from its own
+       block runs and reads at 1.08 V, where the model is characterised.
+     - not yet
+   * - R37
+     - Four columns abutted at their pitch give 84 errors in the kit's deck.
+     - serious
+     - Later work, with the datapath drawn.
+     - not yet
+   * - R38
+     - The slice is 27.2 um wide against its four columns' 17.6 um.
+     - serious
+     - Later work, with the datapath drawn.
+     - not yet
+   * - R39
+     - The cell's storage nodes differ by about 7% in junction and wiring capacitance.
+     - minor
+     - Later work, with a point-symmetric cell.
+     - not yet
+   * - R40
+     - The bank's end units and the data lines see different surroundings.
+     - minor
+     - Later work, with the datapath drawn.
+     - not yet
+   * - R41
+     - No edge dummies, no fill protection, NBL's N+ far from a tie.
+     - serious
+     - Later work, with the datapath drawn.
+     - not yet
+   * - R42
+     - GDS files were committed as test cases.
+     - minor
+     - The rule scripts' tests draw their GDS cases into a scratch folder at each test run, and
+       a test fails if any GDS sits under tests/cases.
+     - make test (tests/test_rules.py)
+   * - R43
+     - No cell that needs the assist at slow, 1.08 V keeps the fast corner and the leakage.
+     - serious
+     - The cell stands. The assist is judged by the write Vmin it buys at slow, -40 C.
+     - vmin_code0_mv, vmin_code7_mv, vmin_gain_mv (vmin bench)
+   * - R44
+     - A delay ahead of each latch would shift setup and hold alike and fail the setup rows.
+     - serious
+     - ctrl drives LOPEN (a NOR of CLK and BUSY) and LOPENB (an inverter on CLK and a NAND with
+       IDLE) to every latch, and the latch has no inverter of its own, so both halves of its
+       input gate close together. Three attempts are recorded in doc/design_failures.md. The
+       closing still moves with the CLK edge by 55 to 65 ps at slow, so with every setup at most
+       0 at a 100 ps edge the hold at a 300 ps edge is 0.082 ns at slow and 0.083 ns at sf_cold
+       (0.044 ns at fast), against 0.146 ns before. The hold rows stand in signoff/pending with
+       these figures.
+     - hold_time and timing_hold_* (unmet, listed), timing_setup_* (met)
+   * - R45
+     - 200 CPU minutes needs a budget a bench.
+     - serious
+     - The pattern bench runs at reltol 1e-3, since at every corner it reads the same bits and
+       leaves the same cells at 3e-4. The offset search runs seven steps with a 5 ps print step
+       (the same sigma within 1.1%). The stressed pick is gone, the setup and hold table, the
+       margin against supply and the low-supply trim are make targets, and the README gives the
+       CPU time of every bench.
+     - the README's CPU budget and the clean-clone CI run
+   * - R46
+     - A ratio of margin to undershoot code by code lies inside the bisection's steps.
+     - minor
+     - The ratio is taken over the whole range: the margin gained from code 0 to code 7 against
+       the code-7 far-cell undershoot, both margins bisected in eleven steps and the undershoot
+       from the same bench's run.
+     - assist_gain_ratio (wcode bench, slow)
+   * - R47
+     - A far cell shifted by the sampled 3 sigma agrees with the model by construction.
+     - serious
+     - The far cell is shifted along the static write trip's sensitivity to each of its 24
+       device parameters, by the kit's per-device figures. `make trim-low` picks on the model
+       at a supply between that cell's write Vmins, and bisects the shifted cell on transistors
+       at the first pass and the code below.
+     - own rows low_first_pass, low_agreement_first, low_agreement_below, low_first_writes,
+       low_below_fails (sweeps/sweeps.toml, recorded in doc/write_assist.md)
+   * - R59
+     - The boost is timed by gates, so at low supply it came after the flip or hardly at all.
+     - serious
+     - The clamp's NAND3 has 0.9 um NMOS, so the clamp opens before the plate edge down to
+       0.7 V (-86 mV on the bit line at 0.7 V, against -5 mV). BOOST stays timed by ACTD: a boost
+       fired from the data line lowered the gain ratio to 0.60 to 0.65, and the six-stage plate
+       chain alone takes 4.9 ns at 0.7 V. The nominal cell still flips before the plates fall.
+     - vmin_code0_mv, vmin_code7_mv, vmin_gain_mv (vmin bench)

@@ -135,15 +135,40 @@ def access(spec, out):
     figure.savefig(out / "access_by_temperature.png", dpi=110)
 
 
+def margin_by_supply(sweep, out):
+    if not sweep.is_file():
+        raise PlotError(f"missing {sweep}; make vmin-sweep writes it")
+    with sweep.open() as handle:
+        points = list(csv.DictReader(handle))
+    figure, axes = plt.subplots(figsize=(5, 3.4))
+    for code in ("0", "7"):
+        for cell, style in (("nominal", "-"), ("shifted", "--")):
+            chosen = sorted((float(point["vdd_v"]), float(point["margin_mv"])) for point in points
+                            if point["code"] == code and point["cell"] == cell)
+            if len(chosen) < 2:
+                raise PlotError(f"{sweep} has fewer than two supplies for code {code}, {cell} cell")
+            axes.plot([point[0] for point in chosen], [point[1] for point in chosen], style, marker="o",
+                      color="C0" if code == "0" else "C1", label=f"code {code}, {cell} cell")
+    axes.axhline(0, color="grey", linestyle=":", linewidth=0.8)
+    axes.set_xlabel("VDD (V)")
+    axes.set_ylabel("write margin (mV)")
+    axes.set_title("Far-cell write margin at slow, -40 C, wcol extracted", fontsize=9)
+    axes.legend(fontsize=7)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out / "write_margin_by_supply.png", dpi=110)
+
+
 def main(arguments):
-    if len(arguments) != 2:
-        raise PlotError("usage: plots.py SPEC_FOLDER OUT_FOLDER")
-    spec, out = Path(arguments[0]), Path(arguments[1])
+    if len(arguments) != 3:
+        raise PlotError("usage: plots.py SPEC_FOLDER SWEEP_CSV OUT_FOLDER")
+    spec, sweep, out = Path(arguments[0]), Path(arguments[1]), Path(arguments[2])
     out.mkdir(parents=True, exist_ok=True)
     undershoot(spec, out)
     margin(spec, out)
     butterfly(spec, out)
     access(spec, out)
+    margin_by_supply(sweep, out)
 
 
 if __name__ == "__main__":

@@ -16,65 +16,66 @@ The operating point is solved with the `.ic` states held, rather than with `uic`
 
 - nbl loops the code 0 to 7 in one run. The undershoot of the bit line is its lowest value from BOOST rising to the reclamp, the clamp's gate rising again through VDD/2. At code 0 the clamp never opens, and EARLY falling ends the window. The extraction is capacitance only, so the bit line is one node and its far cell and mux end read the same. After the word line falls, the mux is off and the bit line floats until precharge, and the falling word and select lines couple it some tens of mV below VSS at every code, so that dip is left out. step_ratio is the smallest rise from one code to the next over the mean rise from code 0 to 7. At code 7, nbl_mv and dlb_mv are the lowest NBL and DLB from BOOST rising to the end of the run, end_mv is the undershoot at BOOST falling, and reclamp_gap_ps is the reclamp less the weight-1 plate's half swing. unselected_flips counts the other cells of the column that end flipped at code 7. nbl_after_mv is the highest NBL after BOOST falls. The deck fails if the far cell is not written at any code.
 - Cp comes from the NBL step as the plates fall at code 7, with Cp = 7u(VDD/ΔV - 1). The unit u is half the charge that a bench copy of one unit MIM takes from VDD. The cell drains NBL during the plate edge, so Cp reads slightly high.
-- wmargin raises VREF, which lifts the whole assisted low level (clamp and pull-down alike), and bisects for the highest VREF that still writes the far cell within the macro's own word-line pulse, at the production code. The range is -0.16 to +0.64 V in 8 steps, so the resolution is 3.1 mV. A write counts when Q is above QB by more than VDD/2 at 8 ns. The deck fails if the bisection never moves one of its bounds.
+- wmargin raises VREF, which lifts the whole assisted low level (clamp and pull-down alike), and bisects for the highest VREF that still writes the far cell within the macro's own word-line pulse, at the production code. The range is 0.20 to 0.456 V in 6 steps, so the resolution is 4 mV. A write counts when Q is above QB by more than VDD/2 at 8 ns. The deck fails if the bisection never moves one of its bounds.
 - wcode runs on nominal devices at slow. It takes the code-7 far-cell undershoot with VREF at VSS over the nbl window, then the same bisection as wmargin at codes 0 and 7, in eleven steps (0.4 mV). gain_ratio is the margin gained from code 0 to code 7 over that undershoot. It then writes the far cell at codes 0 to 3 with VREF at 0.232 V, the failing case of the first cut, and again with VREF at code 0's own margin on this circuit.
-- trim (benches/trim.py with the deck benches/trim_write.sp) runs the same bisection at every code on nominal devices at slow and prints the smallest rise of the margin from one code to the next, then 30 mismatch samples at code 0, and the picks described under Trim code.
+- trim (benches/trim.py with the deck benches/trim_write.sp) runs the same bisection at every code on nominal devices at slow and prints the smallest rise of the margin from one code to the next, then 30 mismatch samples at code 0, and the pick described under Trim code.
 - colnbl (signoff/wcol.toml) drives the drawn column alone at the top code, with every control line from a bench source through its driver's output resistance and a 100 ps edge, and the data lines loaded by the devices of the undrawn blocks that touch them.
 
 ## Undershoot
 
-With the column extracted, nominal devices, `signoff sim signoff/sram64x4.toml nbl --corner C --samples 0` at each corner (fast at -40 C from the fast run's second temperature):
+With the column extracted, nominal devices, from the sign-off run (`make test`), nbl bench at each corner (fast at -40 C from the fast corner's second temperature):
 
 | Corner | top_far_mv | step_ratio | nbl_mv | dlb_mv | reclamp_gap_ps | unselected_flips | end_mv | cp_ff | mid_min_mv | nbl_after_mv |
 |---|---|---|---|---|---|---|---|---|---|---|
-| typical | 173.8 | 0.93 | 229.0 | 207.3 | 256 | 0 | 30.9 | 52.6 | 580.1 | 63.5 |
-| slow | 143.1 | 0.90 | 185.4 | 171.2 | 425 | 0 | 29.4 | 53.0 | 542.8 | 47.0 |
-| fast | 196.0 | 0.87 | 272.1 | 240.2 | 171 | 0 | 26.5 | 52.8 | 632.9 | 91.1 |
-| sf_cold | 146.9 | 0.88 | 192.4 | 176.2 | 290 | 0 | 30.7 | 51.3 | 535.8 | 56.7 |
-| fs_hot | 159.2 | 0.92 | 213.9 | 194.1 | 349 | 0 | 23.7 | 55.5 | 517.0 | 59.1 |
-| fast, -40 C | 208.0 | 0.93 | 279.4 | 252.9 | 157 | 0 | 35.8 | 51.5 | 617.7 | 84.1 |
+| typical | 172.7 | 0.93 | 229.7 | 208.1 | 257 | 0 | 30.9 | 52.3 | 580.5 | 63.9 |
+| slow | 143.7 | 0.89 | 186.1 | 169.9 | 425 | 0 | 29.4 | 52.8 | 542.9 | 46.2 |
+| fast | 195.5 | 0.88 | 271.4 | 242.6 | 171 | 0 | 26.5 | 52.9 | 630.8 | 93.1 |
+| sf_cold | 147.3 | 0.88 | 192.7 | 175.6 | 290 | 0 | 30.7 | 51.6 | 535.9 | 56.8 |
+| fs_hot | 159.7 | 0.93 | 212.5 | 193.9 | 348 | 0 | 23.7 | 55.9 | 517.0 | 60.0 |
+| fast, -40 C | 208.5 | 0.93 | 279.5 | 252.8 | 157 | 0 | 35.6 | 51.5 | 617.7 | 84.9 |
 
 Undershoot by code (far_mv_0 to far_mv_7, mV), same runs:
 
 | Corner | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| typical | 0.0 | 31.2 | 55.1 | 78.2 | 102.1 | 125.6 | 150.0 | 173.8 |
-| slow | 0.1 | 26.5 | 46.1 | 64.4 | 85.6 | 104.1 | 124.1 | 143.1 |
-| fast | -0.3 | 33.7 | 62.0 | 89.3 | 118.0 | 145.2 | 171.5 | 196.0 |
-| sf_cold | 0.1 | 28.7 | 48.3 | 66.9 | 87.6 | 106.1 | 126.5 | 146.9 |
-| fs_hot | -0.1 | 27.4 | 50.1 | 72.1 | 94.3 | 116.1 | 138.4 | 159.2 |
-| fast, -40 C | 0.0 | 38.2 | 65.8 | 93.5 | 122.6 | 150.4 | 179.2 | 208.0 |
+| typical | 0.0 | 31.6 | 55.4 | 78.3 | 101.2 | 124.9 | 149.1 | 172.7 |
+| slow | 0.1 | 26.4 | 46.1 | 64.5 | 85.7 | 104.2 | 124.3 | 143.7 |
+| fast | -0.3 | 34.0 | 62.0 | 89.4 | 117.2 | 144.4 | 171.0 | 195.5 |
+| sf_cold | 0.1 | 28.8 | 48.3 | 66.8 | 87.3 | 106.4 | 127.0 | 147.3 |
+| fs_hot | -0.1 | 27.5 | 50.4 | 72.5 | 94.3 | 116.5 | 138.5 | 159.7 |
+| fast, -40 C | 0.0 | 38.3 | 66.0 | 93.7 | 122.9 | 150.7 | 179.7 | 208.5 |
 
-Every undershoot row holds: undershoot_top (at least 120 mV) by 23 mV at slow, undershoot_top_fast (at most 300 mV) by 92 mV, NBL and DLB at fast (at most 300 mV, own rows nbl_depth_fast and dlb_depth_fast) by 21 and 47 mV at -40 C, undershoot_monotonic by 17 mV, the smallest step against half the mean step (own row undershoot_step_evenness) at 0.87 at fast, and write_disturb with no flip. Code 0 reads zero, since its clamp never opens and the window ends before the word line falls. The drawn column alone (colnbl, `signoff run signoff/wcol.toml`) gives 142.0 mV at slow to 195.3 mV at fast.
+Every undershoot row holds: undershoot_top (at least 120 mV) by 24 mV at slow, undershoot_top_fast (at most 300 mV) by 91 mV, NBL and DLB at fast (at most 300 mV, own rows nbl_depth_fast and dlb_depth_fast) by 20 and 47 mV at -40 C, undershoot_monotonic by 17 mV, the smallest step against half the mean step (own row undershoot_step_evenness) at 0.88 at fast, and write_disturb with no flip. Code 0 reads zero, since its clamp never opens and the window ends before the word line falls. The drawn column alone (colnbl, `signoff run signoff/wcol.toml`) gives 142.0 mV at slow to 195.3 mV at fast.
 
 nbl_after_mv is the bank's plates rising when BOOST falls, against the closed clamp. The pull-down has let go by then, so the bump stays on NBL and does not reach the bit line. The 2.4 um clamp holds it to 47 to 91 mV, against 174 to 275 mV with the 0.6 um clamp.
 
 ### Bound on Cp
 
-The drawn column puts about 53 fF on the pulled-down node at slow, against about 33 fF for the schematic without wiring. With the 0.6 um clamp, capacitance added to the written bit line in a copy of the nbl deck at slow, code 7, gave 139.5 mV (+0 fF), 129.1 mV (+8 fF), 119.8 mV (+16 fF) and 114.7 mV (+20 fF), so undershoot_top at slow held while Cp stayed under about 69 fF. That sweep was not repeated with the wider clamp, which starts from 143.1 mV. The unit was raised from 1.3 to 1.5 um for that margin, after the column's wires had been extracted with 1.4 um units (129.6 mV at slow). The units cost 14 MIMs of 2.25 um2. The bound at fast is closer. Since the clamp opens fully before the plate edge, NBL reaches 279.4 mV at fast, -40 C, against 300 mV. By the step formula, a Cp about 4 fF smaller would reach the limit.
+The drawn column puts about 53 fF on the pulled-down node at slow, against about 33 fF for the schematic without wiring. With the 0.6 um clamp, capacitance added to the written bit line in a copy of the nbl deck at slow, code 7, gave 139.5 mV (+0 fF), 129.1 mV (+8 fF), 119.8 mV (+16 fF) and 114.7 mV (+20 fF), so undershoot_top at slow held while Cp stayed under about 69 fF. That sweep was not repeated with the wider clamp, which starts from 143.1 mV. The unit was raised from 1.3 to 1.5 um for that margin, after the column's wires had been extracted with 1.4 um units (129.6 mV at slow). The units cost 14 MIMs of 2.25 um2. The bound at fast is closer. Since the clamp opens fully before the plate edge, NBL reaches 279.5 mV at fast, -40 C, against 300 mV. By the step formula, a Cp about 4 fF smaller would reach the limit.
 
 ## Write margin
 
-The margin at slow with the production code (5), from `signoff sim signoff/sram64x4.toml wmargin --corner slow --samples 4`, column extracted:
+The margin at slow with the production code (5), from the wmargin bench's 30 fixed-seed samples in the sign-off run, column extracted:
 
 | Figure | Value (mV) |
 |---|---|
-| Lowest and highest sample | 324.4 and 343.1 |
-| Mean less 3 sigma of the 4 samples | 307.2 |
+| Mean | 340.3 |
+| Sigma | 11.1 |
+| Mean less 3 sigma | 307.0 |
 
-The locked row takes 30 samples. That run was last made with the 0.6 um clamp (mean 281.3 mV, mean less 3 sigma 243.2 mV) and has not been repeated. The locked minimum is 50 mV. At slow with nominal devices and VREF at VSS, the far cell flips before BOOST rises, so the assist plays no part in that write. It matters only once VREF is high enough to slow the write past the start of the boost, which is what the margin measures.
+The locked minimum is 50 mV. The bisection runs from 0.20 to 0.456 V in six steps (4 mV), a window that holds every sample with room on both sides; a sample outside it stops the deck. With the 0.6 um clamp the same row gave 243.2 mV. At slow with nominal devices and VREF at VSS, the far cell flips before BOOST rises, so the assist plays no part in that write. It matters only once VREF is high enough to slow the write past the start of the boost, which is what the margin measures.
 
 ### Gain of the assist
 
-From `signoff sim signoff/sram64x4.toml wcode --corner slow --samples 0` (nominal devices, column extracted, both margins bisected in eleven steps):
+From the wcode bench in the sign-off run (slow, nominal devices, column extracted, both margins bisected in eleven steps):
 
 | Figure | Value |
 |---|---|
 | margin_mv_0 | 258.75 mV |
 | margin_mv_7 | 361.88 mV |
 | gain_mv | 103.13 mV |
-| undershoot_mv_7 | 142.15 mV |
-| gain_ratio | 0.725 |
+| undershoot_mv_7 | 143.71 mV |
+| gain_ratio | 0.718 |
 
 The own row assist_gain_ratio asks at least 0.7. The single 0.6 um clamp gave 0.55 (76.6 mV for 139.5 mV), and the 2.4 um clamp with the 0.45 um NAND3 gave 0.76 for a shallower 137.7 mV. Codes 0 to 3 all write at 0.232 V and at code 0's own margin (code_one_case and code_zero_level).
 
@@ -93,23 +94,43 @@ The nominal cell flips before the plates fall at every supply, by 1.1 ns at 1.08
 
 ## Trim code
 
-The figures of this section come from the trim bench with the 0.6 um clamp and the 0.45 um NAND3, and the trim bench has not been run since they were widened. A copy of its nominal bisection (eight steps, slow, extracted column) on the present circuit gave 258.8, 280.6, 302.5, 315.0, 330.6, 340.0, 352.5 and 361.9 mV for codes 0 to 7. The smallest rise is 9.4 mV, and four codes add only 46.9 mV from code 2, so five codes are still the fewest that add 50 mV from every code and the pick stays at code 5.
-
-The trim bench measures, at slow on the extracted column, the nominal write margin of every code by the wmargin bench's bisection, and the sigma of the far cell's flip level over 30 fixed-seed samples at code 0 on the kit's mismatch sections. It writes both into the model's parameter file, runs the controller around the model in Icarus and compares the pick with benches/trim_code.inc. Figures from `signoff sim` of the trim bench at slow:
+The trim bench measures, at slow on the extracted column, the nominal write margin of every code by the wmargin bench's bisection (-0.16 to +0.64 V in 8 steps), and the sigma of the far cell's flip level over 30 fixed-seed samples at code 0 on the kit's mismatch sections (5 steps of 6.25 mV about the nominal level). It writes both into the model's parameter file, runs the controller around the model in Icarus and compares the pick with benches/trim_code.inc. Figures from the trim bench in the sign-off run:
 
 | Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| Margin (mV) | 227.5 | 236.9 | 249.4 | 261.9 | 271.3 | 283.8 | 293.1 | 302.5 |
+| Margin (mV) | 258.8 | 280.6 | 299.4 | 315.0 | 330.6 | 340.0 | 352.5 | 361.9 |
 
 Every code writes at least as well as the one below it, by 9.4 mV at the least (own row margin_by_code). The first cut had code 1 9.4 mV below code 0.
 
-The sigma at code 0 is 17.4 mV about a mean of 222.7 mV, larger than wmargin's 12.5 mV at code 5, and the model uses it for every code, which is the cautious choice. A code passes on the model when its nominal margin less 3 sigma is above the write reference. At the reference of the array (VSS) code 0 passes with 175.4 mV to spare, because the cell writes with no assist at every corner (doc/bitcell.md).
+The sigma at code 0 is 19.9 mV about a mean of 256.3 mV, larger than wmargin's 11.1 mV at code 5, and the model uses it for every code, which is the cautious choice. A code passes on the model when its nominal margin less 3 sigma is above the write reference. At the reference of the array (VSS) code 0 passes with about 199 mV to spare, because the cell writes with no assist at every corner (doc/bitcell.md).
 
-The guard step is G codes, the fewest that add at least 50 mV of margin at slow from every code where they fit. Four codes add 43.8 mV from code 0, so G is five: from codes 0, 1 and 2 they add 56.3, 56.2 and 53.1 mV. The controller picks 0 + 5 = 5, the code in benches/trim_code.inc that every transistor bench runs (trim_code, 0 codes off), and code 5 holds 231.6 mV at mean less 3 sigma (own row pick_margin). A first pass at 3 or above leaves no room for a full guard step below code 7, and the controller flags that case.
+The guard step is G codes, the fewest that add at least 50 mV of margin at slow from every code where they fit. Four codes add only 46.9 mV from code 2, so G is five. The controller picks 0 + 5 = 5, the code in benches/trim_code.inc that every transistor bench runs (trim_code, 0 codes off), and code 5 holds 280.2 mV at mean less 3 sigma (own row pick_margin). A first pass at 3 or above leaves no room for a full guard step below code 7, and the controller flags that case.
 
-Since code 0 passes with so much to spare, the bench repeats the pick where it decides something: the write reference is raised to 191.0 mV, halfway between the 3-sigma levels of codes 1 and 2 (the wider of the gaps 0 to 1 and 1 to 2). The model's first pass is then code 2 and the controller picks code 7, which holds 59.4 mV at mean less 3 sigma. On nominal transistors with the reference a further 3 sigma up (243.1 mV) codes 0 and 1 do not write and code 2 does, so the model and the transistors agree. That reference lies two bisection steps (6.25 mV) from the nearest code's margin, so the agreement is more than the bisection's resolution (own rows stressed_first_pass, stressed_agreement, stressed_check_distance, stressed_pick_margin).
+The failing case of the first cut, VREF at 0.232 V at slow, now writes at all of codes 0 to 3 (own row code_one_case, 4 of 4), since code 0's own margin rose to 258.8 mV with the wider clamp. At code 0's own margin all four codes write as well (own row code_zero_level).
 
-The failing case of the first cut, VREF at 0.232 V at slow, writes at codes 1, 2 and 3 and not at code 0 on the drawn column, because code 0's own margin there is 227.5 mV (wcode bench). That row (code_one_case) stands unmet in signoff/pending with this figure. At code 0's own margin, 227.5 mV, all four codes write (own row code_zero_level).
+### Trim at a low supply
+
+At 1.08 V code 0 passes on every die, so the pick decides nothing there. `make trim-low` runs the trim where code 0 fails for the shifted far cell (Write Vmin below): halfway between that cell's write Vmins of codes 0 and 7, at slow. The bench (benches/trim_low.py, rows in sweeps/sweeps.toml) does the following:
+
+- It finds the shifted cell and its two Vmins as the vmin bench does, and takes the supply halfway between them.
+- At that supply it bisects the nominal margin of every code (-0.16 to +0.64 V in 8 steps) and the flip level of 30 fixed-seed samples at code 0 (the trim bench's seeds, 8 steps of 1.56 mV over 0.4 V). A sample whose control does not complete an access there says nothing of its cell, so it is counted and left out of sigma.
+- It writes those margins and that sigma into the model's parameter file, with the block runs at 1.08 V, and runs the controller around the model. The bench drives the model's supply at the low level in write cycles and at 1.08 V in read cycles, as a write-Vmin screen does, because the read path's split at SAE is below the model's six-sigma floor at the low supply (about 113 mV at 0.75 V in a scratch run of the access deck at slow). The clock is 400 ns and the inputs move half a period after the edge, so no window of the 1.08 V timing applies.
+- On the transistors it bisects the shifted cell's margin at the model's first pass and at the code below (-0.10 to +0.10 V in 7 steps, 1.56 mV), and compares each with the model's figure, the nominal margin less 3 sigma, in standard errors of 3 sigma from the samples (3 sigma divided by the root of twice the samples less one, about 13% of 3 sigma).
+
+The run at slow (`make trim-low`, extracted column, 56.5 min of CPU, 43 min of wall time on a loaded machine) gave:
+
+| Figure | Value |
+|---|---|
+| Write Vmin of the shifted cell, code 0 and code 7 | 672.2 and 616.7 mV |
+| Supply of the trim | 644.4 mV |
+| Nominal margin, codes 0 to 7 (mV) | 30.6, 18.1, 21.3, 24.4, 30.6, 36.9, 43.1, 49.4 |
+| Sigma at code 0, samples | 14.2 mV about 26.1 mV, 27 samples |
+| Samples whose control failed | 3 of 30 |
+| Model's first pass, pick | 6, 7 with no full guard step |
+| Code 5: model, shifted cell | -5.7 mV, +10.9 mV (2.8 standard errors) |
+| Code 6: model, shifted cell | +0.6 mV, +18.8 mV (3.1 standard errors) |
+
+The trim decides at this supply, since the model's first pass is code 6. The transistors do not agree with the model within the stated tolerance, however. The shifted cell writes at code 5, one code below the first pass, and its margins lie 17 to 18 mV above the model's at both codes (rows low_agreement_first, low_agreement_below and low_below_fails unmet; low_first_pass and low_first_writes met). The model is the cautious side. Its sigma at 644.4 mV comes from samples in which every device of the column draws its own mismatch, and at that supply the periphery's mismatch moves the write too: three samples did not complete an access at all. The shifted cell carries the cell's own mismatch alone, along sensitivities taken at 1.08 V, and costs the nominal margin 24 to 26 mV at codes 5 and 6, or 1.8 sigma of the samples. The nominal margin at this supply also falls from code 0 (30.6 mV) to code 1 (18.1 mV), while at 1.08 V every code writes better than the one below it. This is the first recorded attempt, and the rows stand in signoff/pending with these figures.
 
 ## Write Vmin
 
