@@ -1,5 +1,6 @@
 Row and column decode, one-hot check over all 64 addresses
-.option method=gear reltol=1e-4 klu
+* reltol 1e-3 gives the same errors and addresses as 1e-4 at typical and slow (doc/run_time.md)
+.option method=gear reltol=1e-3 klu
 
 * ROW OF SIXTEEN CELLS
 .subckt row WL BL BLB VDD VSS
