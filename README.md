@@ -19,7 +19,7 @@ production trim code on the model. doc/datasheet.md is the datasheet.
 ```
   CLK CEN WEN A[5:0] D[3:0]                                   TRIM[2:0]
    |   |   |    |      |                                          |
-   |   +---+----+------+--> inlatch x12 (open only while LOPEN is high)
+   |   +---+----+------+--> inlatch x12 (open while LOPEN is high, LOPENB low)
    |       |    |      |                                          |
    v       v    v      v                                          v
  +------------+  +--------+  +--------+   +-----------------------------------+
@@ -28,7 +28,7 @@ production trim code on the model. doc/datasheet.md is the datasheet.
  | 2 x sdelay |  | predec |  |        |   |   3 x col (16 cells, precharge,   |
  +------------+  +--------+  +--------+   |            mux leg)               |
    PREB WLEN CSEN  WL[15:0]   SEL[3:0]--> |   dlpre, sa (StrongARM + latch)   |
-   WE BOOST SAE LOPEN ------------------> +-----------------------------------+
+   WE BOOST SAE LOPEN LOPENB -----------> +-----------------------------------+
                                                            |
                                                          Q[3:0]
 ```
@@ -53,27 +53,28 @@ about 2,070 um2.
 ## Results
 
 Every figure below comes from `signoff run` on the two configurations, as `make test` makes it,
-with the production trim code 5. In signoff/sram64x4.toml (kind models) the write column is
-drawn and extracted (capacitance only) in every bench that holds it: pattern, nbl, wmargin,
-wcode, access, power, timing, model and trim, while the rest of the macro is its schematic; signoff prints those rows
-as met "on the schematic" because most of the netlist is. signoff/wcol.toml (kind analog) judges
-the drawn column alone. Mismatch rows use 30 fixed-seed samples, and the leakage mismatch row 10.
+with the production trim code 5, unless the row names a make target. In signoff/sram64x4.toml
+(kind models) the write column is drawn and extracted (capacitance only) in every bench that
+holds it: pattern, nbl, wmargin, wcode, vmin, access, power, timing, model and trim, while the rest
+of the macro is its schematic; signoff prints those rows as met "on the schematic" because most of
+the netlist is. signoff/wcol.toml (kind analog) judges the drawn column alone. Mismatch rows use
+30 fixed-seed samples, and the leakage mismatch row 10.
 
 | Row | Limit | Figure | Bench | Corners | Netlist | Status |
 |---|---|---|---|---|---|---|
 | function_typical | 128 bits | 128 | pattern | typical | wcol extracted | met |
 | function_corners | 128 bits | 128 at every corner | pattern | all five | wcol extracted | met |
-| write_margin | at least 50 mV, mean less 3 sigma | 243.2 mV (mean 281.3, sigma 12.5) | wmargin | slow | wcol extracted | met |
-| undershoot_top | at least 120 mV at the far cell | 138.9 (sf_cold) to 169.0 mV (fast) | nbl | all five | wcol extracted | met |
-| undershoot_top_fast | at most 300 mV at the mux end | 189.3 mV (-40 C), 169.0 mV (125 C) | nbl | fast | wcol extracted | met |
-| undershoot_monotonic | at least 1 mV a code | 4.9 mV (fast) | nbl | all five | wcol extracted | met |
+| write_margin | at least 50 mV, mean less 3 sigma | 307.0 mV (mean 340.3, sigma 11.1) | wmargin | slow | wcol extracted | met |
+| undershoot_top | at least 120 mV at the far cell | 143.7 (slow) to 195.5 mV (fast) | nbl | all five | wcol extracted | met |
+| undershoot_top_fast | at most 300 mV at the mux end | 208.5 mV (-40 C), 195.5 mV (125 C) | nbl | fast | wcol extracted | met |
+| undershoot_monotonic | at least 1 mV a code | 18.4 mV (slow) | nbl | all five | wcol extracted | met |
 | write_disturb | 0 cells | 0 | nbl | all five | wcol extracted | met |
 | read_snm | at least 70 mV, mean less 3 sigma | 91.2 (fs_hot), 98.1 (fast), 164.2 (typical), 190.0 (sf_cold), 190.6 mV (slow) | rsnm | all five | schematic (one cell) | met |
 | read_access | at most 4 ns | 1.53 ns (-40 C), 1.98 ns (125 C) | access | slow | wcol extracted | met |
-| power | at most 200 uW | 88.5 uW | power | typical | wcol extracted | met |
+| power | at most 200 uW | 90.2 uW | power | typical | wcol extracted | met |
 | leakage (stretch) | at most 2 uA | 1.51 uA nominal; 1.63 to 1.76 uA with every cell's own mismatch | leakage | fast | schematic (array) | met |
-| drawn_undershoot_top | at least 120 mV | 140.7 (slow) to 173.0 mV | colnbl | all five | wcol extracted, alone | met |
-| model_access | at most 15% | 0.04 to 0.17% | model | all five | model against wcol extracted | met |
+| drawn_undershoot_top | at least 120 mV | 142.0 (slow) to 195.3 mV | colnbl | all five | wcol extracted, alone | met |
+| model_access | at most 15% | 0.004 to 0.18% | model | all five | model against wcol extracted | met |
 | trim_code | 0 codes | 0 (the controller picks code 5 on the model) | trim | slow | model, margins from wcol extracted | met |
 | controller_bench | 0 checks failed | 0 | ctrl | no corner | model | met |
 | controller_bench_ran | at least 1 check | 80 | ctrl | no corner | model | met |
@@ -83,7 +84,8 @@ the drawn column alone. Mismatch rows use 30 fixed-seed samples, and the leakage
 | controller_hold | at least 0 ns | 0.12 ns | flow | slow and fast Liberty, 5% derate | routed | met |
 
 signoff/wcol.toml also requires zero DRC errors with the kit's deck and an LVS match; both pass,
-and its run ends SIGNOFF PASS.
+and its run ends SIGNOFF PASS. `signoff run signoff/sram64x4.toml` ends SIGNOFF OPEN: every row
+that fails stands in signoff/pending.
 
 Our own rows:
 
@@ -92,119 +94,110 @@ Our own rows:
 | pattern_disturb | 0 cells | 0 | pattern | all five |
 | pattern_q_hold | 0 changes | 0 | pattern | all five |
 | pattern_write_read | 1 word | 1 | pattern | all five |
-| boost_midpoint | at least 0 mV | 524.8 mV (fs_hot) | nbl | all five |
-| sa_offset_sigma | at most 33 mV | 24.6 (slow) to 31.0 mV (fast) | saoffset | all five |
+| boost_midpoint | at least 0 mV | 517.0 mV (fs_hot) | nbl | all five |
+| nbl_depth_fast, dlb_depth_fast | at most 300 mV | NBL 279.5, DLB 252.8 mV (-40 C); 271.4 and 242.6 mV (125 C) | nbl | fast |
+| undershoot_step_evenness | at least 0.5 | 0.88 (fast) | nbl | all five |
+| assist_gain_ratio | at least 0.7 | 0.718 (103.1 mV of margin for 143.7 mV of undershoot) | wcode | slow |
+| vmin_code0_mv, vmin_code7_mv | at most 1080 mV | 672.2 and 616.7 mV | vmin | slow |
+| vmin_gain_mv (stretch) | at least 100 mV | 55.5 mV, unmet | vmin | slow |
+| sa_offset_sigma | at most 33 mV | 24.6 (slow) to 30.7 mV (fast) | saoffset | all five |
 | sa_delay | at most 600 ps | 248.7 (fast) to 526.7 ps (slow) | saoffset | all five |
 | sa_hold | 1 | 1 | saoffset | all five |
-| read_split | at least 200 mV | 727.2 mV (slow) to 1270.2 mV (fast) | access | all five |
-| read_split_slow_hot | at least 200 mV | 999.4 mV | access | slow, 125 C |
+| read_split | at least 200 mV | 728.0 mV (slow) to 1273.0 mV (fast) | access | all five |
+| read_split_slow_hot | at least 200 mV | 1001.3 mV | access | slow, 125 C |
 | decode_onehot | 0 lines | 0 | decode | typical, slow |
 | decode_addresses | 64 | 64 | decode | typical, slow |
-| hold_time | at most 0.1 ns | 0.018 (slow), 0.027 ns (fast), falling D | hold | slow, fast |
-| timing_setup_cen, _wen, _a, _d | at most 0 ns | -0.015 to -0.020 (slow), -0.025 to -0.030 ns (fast) | timing | slow, fast |
-| timing_hold_cen, _wen, _a, _d | at most 0.1 ns | 0.090 (slow), 0.040 ns (fast) | timing | slow, fast |
-| timing_min_high, timing_min_low | at most 5 ns | 0.380 and 0.335 (slow), 0.200 and 0.125 ns (fast) | timing | slow, fast |
+| hold_time | at most 0.05 ns, the worse input edge at a 300 ps CLK edge | 0.082 (slow), 0.044 (fast), 0.083 ns (sf_cold); unmet, in signoff/pending | hold | slow, fast, sf_cold |
+| hold_input_move | at most 0.1 ns, the same hold | 0.083 ns at the worst | hold | slow, fast, sf_cold |
+| timing_setup_cen, _wen, _a, _d | at most 0 ns at a 100 ps CLK edge | -0.005 (slow), 0.000 ns (fast) | timing | slow, fast |
+| timing_hold_cen, _wen, _a, _d | at most 0.05 ns at a 300 ps CLK edge | 0.085 (slow), 0.045 to 0.050 ns (fast); unmet at slow, in signoff/pending | timing | slow, fast |
+| timing_min_high, timing_min_low | at most 5 ns | 0.500 and 0.275 (slow), 0.245 and 0.110 ns (fast) | timing | slow, fast |
 | timing_min_cycle | at most 10 ns | 5.906 (slow), 4.688 ns (fast) | timing | slow, fast |
-| timing_clk_q | at most 5 ns | 2.654 (slow), 1.677 ns (fast) | timing | slow, fast |
+| timing_clk_q | at most 5 ns | 2.650 (slow), 1.676 ns (fast) | timing | slow, fast |
 | margin_by_code | at least 0 mV | 9.4 mV | trim | slow |
-| stressed_first_pass | code 1 or 2 | 2 | trim | slow |
-| stressed_agreement | 0 codes | 0 | trim | slow |
-| stressed_check_distance | at least 1 bisection step | 2 steps | trim | slow |
-| pick_margin | at least 50 mV | 231.6 mV | trim | slow |
-| stressed_pick_margin | at least 50 mV | 59.4 mV | trim | slow |
-| code_one_case | 4 codes | 3 (code 0 misses at 0.232 V) | wcode | slow, unmet, in signoff/pending |
+| pick_margin | at least 50 mV | 280.2 mV | trim | slow |
+| code_one_case | 4 codes | 4 | wcode | slow |
 | code_zero_level | 4 codes | 4 | wcode | slow |
 | leakage_mismatch (stretch) | at most 2 uA, each of 10 samples | 1.632 to 1.763 uA | leakage | fast |
 | lub_violations, lub_worst | 0 areas, at most 20 um | 0, 15.05 um | lub (rules/lub.py) | geometry |
 | wide_space_violations, wide_space_margin | 0 gaps, at least 0 um | 0, 0.16 um | widespace (rules/widespace.py) | geometry |
 
+Rows of sweeps/sweeps.toml, run by `make trim-low` at slow and not in CI (doc/write_assist.md,
+Trim at a low supply):
+
+| Row | Limit | Figure | Status |
+|---|---|---|---|
+| low_first_pass | code 1 to 7 | 6 at 644.4 mV | met |
+| low_first_writes | 1 | 1 | met |
+| low_below_fails | 1 | 0: the shifted cell writes at code 5 too | unmet, in signoff/pending |
+| low_agreement_first | at most 1 standard error | 3.08 | unmet, in signoff/pending |
+| low_agreement_below | at most 1 standard error | 2.81 | unmet, in signoff/pending |
+
 The leakage figure of the nominal array reads about 12% below arrays whose cells each draw their
-own mismatch, so both are given.
+own mismatch, so both are given. The stretch row vmin_gain_mv is printed and gates nothing; it is
+unmet at 55.5 mV against its 100 mV goal.
 
 ### Trim code
 
 The trim bench measures at slow, on the extracted column, the nominal write margin of every code
-and the sigma of the far cell's flip level over 30 fixed-seed samples at code 0 (17.4 mV). A
-code passes on the model when the cell at mean less 3 sigma flips. The cell writes with no assist
-at every corner (+0.31 V static trip at slow, doc/bitcell.md), so the first passing code at slow
-is 0. The guard step is the fewest codes that add 50 mV of write margin at slow from every code
-where they fit: four codes add 43.8 mV from code 0, five add 53.1 to 56.3 mV, so G is 5, and the
-controller picks code 5 on the model, the code in benches/trim_code.inc that every transistor bench
-runs. With the write reference raised to 191.0 mV the model's first pass is code
-2, the first code that writes on nominal transistors with the reference a further 3
-sigma up, and the controller's pick (code 7) keeps 59.4 mV
-(doc/write_assist.md, Trim code).
+(258.8 mV at code 0 to 361.9 mV at code 7) and the sigma of the far cell's flip level over 30
+fixed-seed samples at code 0 (19.9 mV). A code passes on the model when the cell at mean less 3
+sigma flips. The cell writes with no assist at every corner (doc/bitcell.md), so the first passing
+code at slow is 0. The guard step is the fewest codes that add 50 mV of write margin at slow from
+every code where they fit: four codes add only 46.9 mV from code 2, so G is 5, and the controller
+picks code 5 on the model, the code in benches/trim_code.inc that every transistor bench runs.
+
+`make trim-low` shows the pick deciding: halfway between the write Vmins of a far cell shifted to
+mean less 3 sigma (644.4 mV at slow), the controller writing at that supply and reading at 1.08 V
+finds its first pass at code 6. On the transistors the shifted cell writes at code 5 already, 17
+to 18 mV above the model's figure at codes 5 and 6, so the model is cautious by one code there
+(doc/write_assist.md, Trim at a low supply).
+
+### Write Vmin
+
+The vmin bench shifts the far cell to mean less 3 sigma of its write from the kit's per-device
+mismatch figures (kit sigma of the static trip 26.2 mV; the shift costs the dynamic flip level
+62.5 mV at 1.08 V, 3.1 times the trim bench's sampled 19.9 mV) and bisects the lowest supply at
+which it still writes at slow, -40 C, with VREF at VSS: 672.2 mV at code 0 and 616.7 mV at code 7.
+The assist buys 55.5 mV of write Vmin, against a stretch goal of 100 mV. Below both Vmins the cell
+fails first, not the timing. `make vmin-sweep` gives the margin against supply for the datasheet's
+plot (doc/write_assist.md, Write Vmin).
 
 ### Crossings
 
 `make crossings` runs the shortest bench of every block at twelve crossings of process, supply,
-temperature and MIM corner that the five corners leave out. Every row that those benches feed
-was met at every crossing (doc/crossings.md).
+temperature and MIM corner that the five corners leave out (doc/crossings.md).
 
 ### Faults
 
 | Fault | Configuration | Must fail | Caught |
 |---|---|---|---|
-| tests/faults/latch_enable_from_act.patch: the latch enable taken from ACT instead of the CLK pin | sram64x4 | hold_time (0.64 ns at slow) | yes |
+| tests/faults/latch_enable_from_act.patch: both latch enables taken from ACT instead of the CLK pin | sram64x4 | hold_input_move (0.75 ns at slow) | yes |
 | tests/faults/jog_missing_via.patch: the lower Via2 of each Metal3 step left out of layout/wcol.py | wcol | LVS | yes |
 | tests/faults/sae_from_act.patch: SAE gated from ACT instead of ACTD, which moves the model's WLEN to SAE delay | sram64x4 | read_split (about 0 mV) | yes |
 | tests/faults/guard_not_added.patch: the controller reports the first pass without the guard step | sram64x4 | controller_bench | yes |
 
-### CPU time at typical
+### CPU time
 
-One thread a run, user CPU time at typical on the 8-core development machine, from
-`make benchmark`, which runs each bench once at typical with `signoff sim` (where a row also sweeps
-temperature, that sweep runs too, and the benches with only mismatch rows run two samples). The
-colnbl bench and the rule scripts of signoff/wcol.toml take about 5 s in all. The pattern bench
-takes more than the 15 minutes a corner that was planned, and doc/run_time.md says what dominates
-and what would shorten it.
-
-| Bench | Runs at typical | CPU time | Per run |
-|---|---|---|---|
-| pattern | 1 | 21.3 min | 21.3 min |
-| wcode | 1 (one bisection and eight single writes, slow) | 102 s | 102 s |
-| decode | 1 | 279 s | 279 s |
-| nbl | 3 (27, -40 and 125 C) | 184 s | about 61 s |
-| power | 1 | 169 s | 169 s |
-| wmargin | 2 samples | 132 s | about 66 s |
-| access | 3 (27, -40 and 125 C) | 99 s | about 33 s |
-| saoffset | 1 | 14 s | 14 s |
-| hold | 1 | 13 s | 13 s |
-| leakage | 1 | 8 s | 8 s |
-| rsnm | 2 samples | 2 s | about 1 s |
-
-The benches of the model, the trim and the controller run where their rows do, so their times
-were taken there with `signoff sim`, one bench at a time:
-
-| Bench | Corner | CPU time | Wall time |
-|---|---|---|---|
-| trim | slow (8 bisections, 30 samples, block runs, two picks in Icarus, one code scan) | 35.1 min | 8.2 min on 4 workers |
-| model | each of the five corners (block runs, timing deck, access, leakage, Icarus) | 303 to 340 s in the simulators | about 4.5 min on 2 workers |
-| timing | slow, fast | 222 s, 207 s | the same |
-| flow | none (slow and fast Liberty) | 86 s | 85 s |
-| ctrl | none | 3 s | 3 s |
-
-`.ci/run` on a clean clone of the revision before this one (which changes only these figures), with ../shared beside it and an empty HOME, took 45.0
-minutes of wall time on 8 cores and 322 minutes of user CPU, and ended with SIGNOFF OPEN for
-sram64x4 (only the row in signoff/pending failing) and SIGNOFF PASS for wcol. This is above the
-30 minutes aimed at: the pattern bench's corners set about 25 minutes, and the trim bench
-(35 minutes of CPU at slow) and the model bench at five corners (about 5.5 minutes of CPU each)
-run beside them.
+CPU_TABLE
 
 ## Timing
 
-Each access is self-timed from the rising edge of CLK. The input latches close one gate after the
-CLK pin, so an input may move 0.1 ns after the edge: the hold time is 0.090 ns at slow and
-0.040 ns at fast for a rising input, and 0.018 ns at slow for a falling one (timing and hold
-benches, doc/timing.md). The latches open again once CLK is low and the access is
-over. At slow in a write the word line rises about 1.1 ns after CLK and falls about 3.8 ns after
-it, and precharge returns about 5.5 ns after it (nbl deck, schematic). Precharge is timed by the
-access alone, so the clock's duty cycle moves no internal edge. The benches clock at 10 or 20 ns
-and move the inputs 0.1 ns after each rising edge; the decode bench drives the decoders without a
-clock, with the address moving while the enables are low, as the latches make it. The first rising
-edge must come at least 5 ns after power-up, because the delay chains start with one internal
-pulse during which an edge is ignored. The timing bench gives setup, hold, the minimum phases,
-the shortest cycle (5.906 ns at slow) and CLK to Q (2.654 ns at slow) for the datasheet.
+Each access is self-timed from the rising edge of CLK. ctrl drives both latch enables from the CLK
+pin, LOPEN through one NOR and LOPENB through an inverter and a NAND, and the latch has no
+inverter of its own, so both halves of its input gate close together. At a 100 ps CLK edge every
+setup is at most 0 ns and the hold is 0.015 to 0.025 ns. The closing moves with the CLK edge, so
+at a 300 ps edge the hold is 0.085 ns at slow, 0.050 ns at fast and 0.085 ns at sf_cold for the
+worse input (timing and hold benches, `make timing-table`, doc/timing.md), above the 0.05 ns of
+our own hold rows. The latches open again once CLK is low and the access is over. At slow in a
+write the word line rises about 1.2 ns after CLK and falls about 3.8 ns after it, and precharge
+returns about 5.5 ns after it. Precharge is timed by the access alone, so the clock's duty cycle
+moves no internal edge. The benches clock at 10 or 20 ns and move the inputs 0.1 ns after each
+rising edge; the decode bench drives the decoders without a clock, with the address moving while
+the enables are low, as the latches make it. The first rising edge must come at least 5 ns after
+power-up, because the delay chains start with one internal pulse during which an edge is ignored.
+The timing bench gives setup, hold, the minimum phases, the shortest cycle (5.906 ns at slow) and
+CLK to Q (2.650 ns at slow) for the datasheet.
 
 ## Pins
 
@@ -226,10 +219,19 @@ make pattern    # the checkerboard on the whole macro at typical, with its read-
 make test       # unit tests, the layout, then signoff run on every configuration
 ```
 
-`make test` is what CI runs (.ci/run installs what it needs first). Longer sweeps are make
-targets of their own: `make corners` runs the pattern bench at the other four corners,
-`make crossings` the crossings, `make benchmark` each bench once at typical for its CPU time,
-`make png` the layout picture and `make plots` the datasheet's plots from the last sign-off run.
+`make test` is what CI runs (.ci/run installs what it needs first). Every target that simulates
+draws the write column first. Longer sweeps are make targets of their own, with their results in
+doc/:
+
+| Target | What it runs | Figures in |
+|---|---|---|
+| `make corners` | the pattern bench at the other four corners | doc/run_time.md |
+| `make crossings` | the shortest bench of every block at twelve crossings | doc/crossings.md |
+| `make timing-table` | setup and hold against a 100, 200 and 300 ps CLK edge at slow, fast and sf_cold | doc/timing.md |
+| `make vmin-sweep` | write margin against VDD at codes 0 and 7, nominal and shifted far cell, slow | doc/write_assist.md |
+| `make trim-low` | the trim at a supply between the shifted cell's write Vmins, slow | doc/write_assist.md |
+| `make benchmark` | each bench once at typical for its CPU time | this README |
+| `make png`, `make plots` | the layout picture, and the datasheet's plots from the last sign-off run and vmin-sweep | doc/ |
 
 ## Tools
 
@@ -246,10 +248,10 @@ signoff/pending, which is the one list of what is not met or not built yet.
 - doc/timing.md: setup, hold, the minimum phases, the shortest cycle and CLK to Q.
 - doc/bitcell.md: the cell and the write-trip sweep that chose it.
 - doc/sense_amplifier.md: the sense amplifier and its offset.
-- doc/write_assist.md: the boost bank, the undershoot and the production trim code.
+- doc/write_assist.md: the boost bank, the undershoot, the gain of the assist, the production trim code, the trim at a low supply and the write Vmin.
 - doc/read_path.md: access time, split at SAE, power and the decode check.
 - doc/design_review.rst: the review findings and what covers each.
 - doc/layout.md: the drawn write column, its extraction and the own rule scripts.
 - doc/crossings.md: the crossings run and its figures.
 - doc/design_failures.md: what failed on the way, with cause and fix.
-- doc/run_time.md: the CPU time of the pattern bench and what dominates it.
+- doc/run_time.md: the CPU time of the benches, what dominates it, and the tolerance checks behind the looser settings.

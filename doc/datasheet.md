@@ -42,8 +42,8 @@ Bit b of word A sits in column 4b + A[1:0] of row A[5:2].
 
 ## Operation
 
-Every input passes a latch that closes one gate after CLK rises and opens again once CLK is low
-and the access is over. The rising edge starts the access: the word line and the column select
+Every input passes a latch that closes as CLK rises, both halves of its input gate together, and
+opens again once CLK is low and the access is over. The rising edge starts the access: the word line and the column select
 rise, and in a write the driver pulls the low-going bit line down. In a read the sense enable fires
 from a delay chain and Q is latched. In a write with a nonzero code the clamp opens and the bank's
 plates fall, so the low bit line goes below VSS for a short window. The word line closes, then the
@@ -54,56 +54,86 @@ delay chains start with one internal pulse during which an edge is ignored.
 ## Timing
 
 Against CLK rising at 50%, from the timing bench (doc/timing.md), the control path as schematic and
-the write column extracted.
+the write column extracted. Setup is taken at a 100 ps CLK edge and hold at a 300 ps CLK edge.
 
 | Parameter | Symbol | slow | fast | Unit |
 |---|---|---|---|---|
-| Setup, CEN | tSC | -0.015 | -0.025 | ns |
-| Hold, CEN | tHC | 0.090 | 0.040 | ns |
-| Setup, WEN | tSW | -0.015 | -0.025 | ns |
-| Hold, WEN | tHW | 0.090 | 0.040 | ns |
-| Setup, A | tSA | -0.020 | -0.030 | ns |
-| Hold, A | tHA | 0.090 | 0.040 | ns |
-| Setup, D | tSD | -0.015 | -0.025 | ns |
-| Hold, D | tHD | 0.090 | 0.040 | ns |
-| Minimum CLK high | tCH | 0.380 | 0.200 | ns |
-| Minimum CLK low | tCL | 0.335 | 0.125 | ns |
+| Setup, CEN | tSC | -0.005 | 0.000 | ns |
+| Hold, CEN | tHC | 0.085 | 0.045 | ns |
+| Setup, WEN | tSW | -0.005 | 0.000 | ns |
+| Hold, WEN | tHW | 0.085 | 0.045 | ns |
+| Setup, A | tSA | -0.005 | 0.000 | ns |
+| Hold, A | tHA | 0.085 | 0.050 | ns |
+| Setup, D | tSD | -0.005 | 0.000 | ns |
+| Hold, D | tHD | 0.085 | 0.045 | ns |
+| Minimum CLK high | tCH | 0.500 | 0.245 | ns |
+| Minimum CLK low | tCL | 0.275 | 0.110 | ns |
 | Shortest cycle | tCYC | 5.906 | 4.688 | ns |
-| CLK to Q | tCQ | 2.654 | 1.677 | ns |
+| CLK to Q | tCQ | 2.650 | 1.676 | ns |
 
-A negative setup means that an input may still move just after the edge. The hold time is set by
-rising inputs. A driver that changes the inputs from flip-flops on the same clock must hold them
-at least 0.090 ns; the benches move every input 0.1 ns after the edge. The shortest cycle is that of
-a write followed by a read of opposite data in the same column.
+Setup and hold of the worst input class against the CLK transition, from `make timing-table`
+(timing bench, doc/timing.md):
+
+| CLK edge | slow hold / setup | fast hold / setup | sf_cold hold / setup |
+|---|---|---|---|
+| 100 ps | 0.020 / -0.005 | 0.020 / 0.000 | 0.025 / -0.010 |
+| 200 ps | 0.055 / -0.035 | 0.035 / -0.020 | 0.055 / -0.035 |
+| 300 ps | 0.085 / -0.060 | 0.050 / -0.035 | 0.085 / -0.065 |
+
+A negative setup means that an input may still move just after the edge. The latch closes later
+with a slower CLK edge, which lengthens the hold and shortens the setup alike. A driver that changes
+the inputs from flip-flops on the same clock must hold them at least 0.085 ns at a 300 ps CLK edge;
+the benches move every input 0.1 ns after the edge. Our own hold rows ask 0.05 ns at a 300 ps edge,
+and are unmet at slow and sf_cold. The shortest cycle is that of a write followed by a read of
+opposite data in the same column.
 
 ## Figures of the specification
 
 | Figure | Limit | Value | Source | Corners |
 |---|---|---|---|---|
 | Checkerboard and inverse, read back | 128 bits | 128 at every corner | extracted, pattern bench | all five |
-| Write margin, mean less 3 sigma, 30 samples | at least 50 mV | 243.2 mV (mean 281.3, sigma 12.5) | extracted, wmargin bench | slow |
-| Undershoot at the far cell, top code | at least 120 mV | 138.9 (sf_cold) to 169.0 mV (fast) | extracted, nbl bench | all five |
-| Undershoot at the mux end, top code | at most 300 mV | 189.3 mV (-40 C), 169.0 mV (125 C) | extracted, nbl bench | fast |
-| Undershoot rise from code to code | at least 1 mV | 4.9 mV at the least (fast) | extracted, nbl bench | all five |
+| Write margin, mean less 3 sigma, 30 samples | at least 50 mV | 307.0 mV (mean 340.3, sigma 11.1) | extracted, wmargin bench | slow |
+| Undershoot at the far cell, top code | at least 120 mV | 143.7 (slow) to 195.5 mV (fast) | extracted, nbl bench | all five |
+| Undershoot at the mux end, top code | at most 300 mV | 208.5 mV (-40 C), 195.5 mV (125 C); NBL itself 279.5 mV | extracted, nbl bench | fast |
+| Undershoot rise from code to code | at least 1 mV | 18.4 mV at the least (slow) | extracted, nbl bench | all five |
 | Unselected cells flipped at the top code | 0 | 0 | extracted, nbl bench | all five |
 | Read static noise margin, mean less 3 sigma, 30 samples | at least 70 mV | 91.2 mV (fs_hot) to 190.6 mV (slow) | schematic, one cell | all five |
 | Word line at 50% to Q at 50% | at most 4 ns | 1.53 ns (-40 C), 1.98 ns (125 C) | extracted, access bench | slow |
-| Average power, write and read alternating at 50 MHz | at most 200 uW | 88.5 uW | extracted, power bench | typical |
+| Average power, write and read alternating at 50 MHz | at most 200 uW | 90.2 uW | extracted, power bench | typical |
 | Array standby leakage (stretch) | at most 2 uA | 1.51 uA nominal, 1.63 to 1.76 uA over 10 samples with every cell's own mismatch | schematic, leakage bench | fast |
-| Model access time against transistors | at most 15% | at most 0.2% | model and extracted, model bench | all five |
+| Model access time against transistors | at most 15% | at most 0.18% | model and extracted, model bench | all five |
 | Controller's pick against the production code | 0 codes | 0 | model, trim bench | slow |
-| Drawn write column: far-cell undershoot, top code | at least 120 mV | 140.7 mV (slow) to 173.0 mV | extracted column alone, colnbl bench | all five |
+| Drawn write column: far-cell undershoot, top code | at least 120 mV | 142.0 mV (slow) to 195.3 mV | extracted column alone, colnbl bench | all five |
 
 Every transistor figure above is after trim, at code 5. The write column is DRC and LVS clean with the kit's
 KLayout decks (signoff/wcol.toml). Before trim the macro runs at code 0, which writes at every
 corner as well (doc/bitcell.md). At slow the trim bench's 30 samples at code 0 give a flip level of
-222.7 mV mean and 17.4 mV sigma, so 170.6 mV at mean less 3 sigma before trim. No other row was
+256.3 mV mean and 19.9 mV sigma, so 196.5 mV at mean less 3 sigma before trim. No other row was
 run at code 0.
+
+## Write assist
+
+At slow, 1.08 V, -40 C the assist adds 103.1 mV of write margin from code 0 to code 7 on the
+nominal far cell, 0.72 of the top code's 143.7 mV of far-cell undershoot (wcode bench, extracted).
+Its worth at low supply is given by the write Vmin of a far cell shifted to mean less 3 sigma of its
+write from the kit's per-device mismatch figures (vmin bench, extracted, slow, -40 C, VREF at VSS):
+
+| Figure | Code 0 | Code 7 | Unit |
+|---|---|---|---|
+| Write Vmin, shifted far cell | 672.2 | 616.7 | mV |
+| First to fail below it | cell | cell | |
+
+The assist buys 55.5 mV of write Vmin, against a stretch goal of 100 mV. These figures lie below
+the macro's supply range, which stays 1.08 to 1.32 V. At 0.75 V the read path's split at SAE (about
+113 mV in a scratch run of the access deck at slow) is already under six sigma of the sense
+amplifier's offset, so reads are not specified there.
+
+![Write margin against supply at slow](plots/write_margin_by_supply.png)
 
 ## Power and leakage
 
-The average supply current at typical with a write and a read alternating at 50 MHz gives 88.5 uW
-(power bench, extracted write column), 1.77 pJ an access. The array's standby current at fast is
+The average supply current at typical with a write and a read alternating at 50 MHz gives 90.2 uW
+(power bench, extracted write column), 1.80 pJ an access. The array's standby current at fast is
 1.51 uA with nominal devices; with every cell drawing its own mismatch it is 1.63 to 1.76 uA over
 ten fixed-seed samples, so the nominal figure reads about 12% low. The model gives 256 times one
 cell's standby current, which matches the leakage bench within 0.01% at each corner (model bench).
@@ -129,13 +159,13 @@ model's parameter file and runs the controller around the model in Icarus.
 
 | Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| Nominal margin (mV) | 227.5 | 236.9 | 249.4 | 261.9 | 271.3 | 283.8 | 293.1 | 302.5 |
+| Nominal margin (mV) | 258.8 | 280.6 | 299.4 | 315.0 | 330.6 | 340.0 | 352.5 | 361.9 |
 
-With a sigma of 17.4 mV, G is 5, the first pass is code 0 and the controller picks code 5, the code
-that every transistor bench runs. To show that the pick decides something, the bench raises the
-write reference to 191.0 mV, halfway between the 3-sigma levels of codes 1 and 2: the model's first
-pass is then code 2, the same code that first writes on nominal transistors with the reference a
-further 3 sigma up, and the controller picks code 7, which keeps 59.4 mV at mean less 3 sigma.
+With a sigma of 19.9 mV, G is 5 (four codes add only 46.9 mV from code 2), the first pass is code 0
+and the controller picks code 5, the code that every transistor bench runs. At 644.4 mV, halfway
+between the shifted far cell's write Vmins, code 0 fails and the pick decides: writing at that supply
+and reading at 1.08 V, the controller's first pass on the model is code 6, while the shifted cell on
+the transistors writes from code 5 (`make trim-low`, doc/write_assist.md).
 
 rtl/trimctl.sv has these ports (parameter G, default 5):
 
@@ -172,7 +202,7 @@ than 10 mV from the characterized point give X.
 ## Plots
 
 Made by `make plots` (doc/plots.py) from the spec folder of the clean-clone `make test` run whose
-figures this datasheet gives. The butterfly is the sample with the lowest margin at the corner with
+figures this datasheet gives, and from `make vmin-sweep` for the margin against supply. The butterfly is the sample with the lowest margin at the corner with
 the lowest mean less 3 sigma (fs_hot).
 
 ![Undershoot by code](plots/undershoot_by_code.png)
