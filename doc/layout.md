@@ -44,8 +44,12 @@ The kit's deck checks LU.b and the wide-metal spacing rules, and two scripts of 
 - rules/lub.py takes the N+ areas outside every NWell (Activ less pSD and NWell) and the substrate ties (contacted Activ under pSD outside NWell), and prints the largest distance from a point of N+ to the nearest tie (on a 0.1 um grid, so at most 0.07 um low) and the number of N+ areas with a point beyond 20 um.
 - rules/widespace.py takes, on each metal, the parts wider than the rule's width and measures the gaps between them and any metal of the layer over a parallel run above the rule's run: Metal1 wider than 0.3 um needs 0.22 um over 1 um; Metal2 to Metal5 wider than 0.39 um need 0.24 um over 1 um, and 0.6 um where width and run pass 10 um; TopMetal2 wider than 5 um needs 5 um over 50 um. It prints the gaps under the rule and the smallest margin to the rule (1.0 where no gap comes within 1 um of it).
 
-Both fail on a missing or unreadable GDS, on a layout without the layers that they look at, and LU.b on a layout without a substrate tie. Their tests run on small GDS cases that tests/cases/gen_rule_cases.py writes.
+Both fail on a missing or unreadable GDS, on a layout without the layers that they look at, and LU.b on a layout without a substrate tie. Their tests run on small GDS cases that tests/cases/gen_rule_cases.py writes into a scratch folder at each test run, so no GDS is committed.
 
 ## Layout fault
 
 tests/faults/jog_missing_via.patch drops the lower Via2 of every Metal3 step in layout/wcol.py, which leaves the driver's data lines and the bank's ASSIST open. It is a [[fault]] of signoff/wcol.toml and must fail LVS.
+
+## Building the GDS
+
+`make gds` runs layout/wcol.py once. The kit's PCell library writes and then deletes /tmp/bondpad_code_pre.py while it loads, so two layout builds started at the same moment on one machine can stop with a missing-file error; builds in separate clones are started one after another.
