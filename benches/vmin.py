@@ -25,8 +25,6 @@ VMIN_WINDOW = (1.08, 0.50)         # passing end first
 VMIN_STEPS = 9                     # 1.13 mV
 MARGIN_WINDOW = (-0.16, 0.64)
 MARGIN_STEPS = 8                   # 3.125 mV, as the wmargin bench
-MIDDLE_WINDOW = (-0.10, 0.10)
-MIDDLE_STEPS = 6                   # 3.125 mV
 WINDOW = "400n"                    # the word line falls 261 ns after CLK at 0.55 V
 SWEEP_SUPPLIES = (0.70, 0.776, 0.852, 0.928, 1.004, 1.08)
 TRIM_SAMPLED_SIGMA_MV = 17.4       # 30 samples of the far cell's flip level at code 0, slow
@@ -402,13 +400,6 @@ def main():
         print(f"below Vmin at code {code} the {first} fails first ({1000 * failing:.1f} mV)")
     low, high = results[CODES[0]][0], results[CODES[-1]][0]
     print(f"vmin_gain_mv = {1000 * (low - high):.1f}")
-
-    # MARGIN BETWEEN THE TWO VMINS
-    middle = round((low + high) / 2, 4)
-    margins = bench.pool.map(lambda code: bench.margin(shifted_column, "middle", middle, code, MIDDLE_WINDOW, MIDDLE_STEPS), CODES)
-    print(f"middle_supply_mv = {1000 * middle:.1f}")
-    for code, (margin, _) in zip(CODES, margins):
-        print(f"middle_margin_code{code}_mv = {margin:.2f}")
     bench.pool.shutdown()
     print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
 

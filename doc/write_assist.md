@@ -170,15 +170,15 @@ Sensitivities and shifts at slow (vmin bench, `signoff sim signoff/sram64x4.toml
 
 A wider access device writes worse here, which fits the inverse narrow-width effect of the lv NMOS at 0.15 um (Bit cell, Read stability and leakage). The static trip falls from 313.5 to 235.2 mV with the shifts, which is 2.99 times the 26.2 mV kit sigma, so the trip is close to linear over the shift.
 
-The kit sigma of the static trip, 26.2 mV, is larger than the 17.4 mV that the trim bench samples for the dynamic flip level at code 0 (30 samples, every device of the column drawing its own mismatch). We checked the shift against the dynamic write with the wmargin bench's VREF bisection at 1.08 V and code 0 (8 steps, 3.1 mV):
+The kit sigma of the static trip, 26.2 mV, is larger than the 19.9 mV that the trim bench samples for the dynamic flip level at code 0 (30 samples, every device of the column drawing its own mismatch). The vmin bench checks the shift against the dynamic write with the wmargin bench's VREF bisection at 1.08 V and code 0 (8 steps, 3.1 mV). In the sign-off run:
 
 | Far cell | Flip level (mV) |
 |---|---|
-| extracted, unmodified | 227.5 |
-| substituted, zero shifts | written at 227.5, not at 230.6 |
-| substituted, shifted | 174.4 |
+| extracted, unmodified | 258.8 |
+| substituted, zero shifts | written at 258.8, not at 261.9 |
+| substituted, shifted | 196.3 |
 
-The drop of 53.1 mV is 3.05 times the sampled sigma and 2.03 times the kit sigma of the static trip. The dynamic write is less sensitive to the cell's devices than the static trip, and at code 0 and 1.08 V the shift along the static sensitivities lands at the sampled 3-sigma level of the dynamic write. Elsewhere the same shift costs less: 25.0 mV at code 7 and 1.08 V, and about 31 mV at both codes at 0.70 V (Margin against supply below). The trim bench samples code 0 at 1.08 V alone, so we have no sampled sigma to hold those against.
+The drop of 62.5 mV is 3.13 times the sampled sigma and 2.39 times the kit sigma of the static trip. The dynamic write is less sensitive to the cell's devices than the static trip, and at code 0 and 1.08 V the shift along the static sensitivities lands near the sampled 3-sigma level of the dynamic write. At 644.4 mV the same shift costs 24 to 26 mV at codes 5 and 6, about 1.8 sigma of the samples that the low-supply trim takes there (Trim at a low supply).
 
 ### Bisection
 
@@ -186,14 +186,13 @@ The supply is bisected from 0.50 to 1.08 V in 9 steps (1.13 mV) at each code. Ea
 
 | Figure | Code 0 | Code 7 |
 |---|---|---|
-| Write Vmin (mV) | 703.9 | 676.7 |
-| Highest failing supply (mV) | 702.8 | 675.6 |
+| Write Vmin (mV) | 672.2 | 616.7 |
+| Highest failing supply (mV) | 671.1 | 615.5 |
 | First to fail below Vmin | cell | cell |
-| Margin at 690.3 mV (mV) | -6.25 | +6.25 |
 
-The margins at 690.3 mV, between the two Vmins, are VREF bisections from -0.10 to +0.10 V in 6 steps (3.1 mV). Code 7 lowers the write Vmin of the shifted cell by 27.2 mV (own row vmin_gain_mv, a stretch goal of 100 mV, unmet). Both Vmins hold the own rows vmin_code0_mv and vmin_code7_mv (at most 1080 mV, the specification's lowest supply). The cell fails before the timing at both codes, so the periphery is not what sets the write Vmin.
+These are the figures of the sign-off run. Code 7 lowers the write Vmin of the shifted cell by 55.5 mV (own row vmin_gain_mv, a stretch goal of 100 mV, unmet). With the single 0.6 um clamp and its slower NAND3 the bench gave 703.9 and 676.7 mV, 27.2 mV apart, because the clamp hardly opened at low supply (Design failures, "Clamp stayed closed at low supply"). Both Vmins hold the own rows vmin_code0_mv and vmin_code7_mv (at most 1080 mV, the specification's lowest supply). The cell fails before the timing at both codes, so the periphery is not what sets the write Vmin.
 
-The bench used 394 s of CPU at slow (202 s of wall time on two ngspice processes): 50 static trips, two flip-level bisections and two single writes at 1.08 V, two supply bisections and two margin bisections.
+The bench runs 50 static trips, two flip-level bisections and two single writes at 1.08 V, and two supply bisections, about 5.5 minutes of CPU at slow. The margins between the two Vmins are the low-supply trim's.
 
 ### Margin against supply
 
