@@ -116,18 +116,19 @@ simulation of the schematic unless it says otherwise.
 
 ## The assist bought 27 mV of write Vmin
 
-- Seen: with the far cell shifted to mean less 3 sigma of its write, the write Vmin at slow is
+- Seen: with the far cell shifted to mean less 3 sigma of its write, the write Vmin at slow was
   703.9 mV at code 0 and 676.7 mV at code 7 (vmin bench, extracted column), against a goal of
-  100 mV for the difference. Code 7 adds 75 mV of margin to the nominal cell at 1.08 V and 12.5 mV
-  at 0.70 V (make vmin-sweep).
-- Cause: BOOST is timed by gate delays, while the bit line's discharge through the mux and the
-  write driver slows far more as the supply falls. In a run of the vmin deck at 0.69 V and code 7
-  with the shifted cell, BOOST rises 0.9 ns after the word line, with BLB still at 0.656 V, so the
-  plates push down a bit line that has barely started to fall, and the lowest BLB while the word
-  line is high is -2.8 mV.
-- Fix: not made yet. The boost must fire from the low-going data line, or from a replica of its
-  discharge, so that the undershoot comes while the cell is being written at every supply. The
-  vmin bench measures whatever boost timing the column has.
+  100 mV for the difference. Code 7 added 75 mV of margin to the nominal cell at 1.08 V and
+  12.5 mV at 0.70 V (make vmin-sweep).
+- Cause: at low supply the clamp hardly opened, since its NAND3 was too slow for the seven-stage
+  pulse from BOOST (next entries but two, "Clamp stayed closed at low supply"). In a run of the
+  vmin deck at 0.69 V and code 7 with the shifted cell, the lowest BLB while the word line was high
+  was -2.8 mV.
+- Fix: the clamp's NAND3 has 0.9 um NMOS and the clamp two 1.2 um fingers. The write Vmin is now
+  672.2 mV at code 0 and 616.7 mV at code 7, 55.5 mV apart (vmin bench, sign-off run). The goal of
+  100 mV is still unmet: BOOST stays timed by ACTD, the nominal cell flips before the plates fall,
+  and a boost fired from the data line bought less margin ("Boost fired from the data line bought
+  less margin").
 
 ## Hold time against a slow CLK edge
 
