@@ -121,7 +121,7 @@ simulation of the schematic unless it says otherwise.
   100 mV for the difference. Code 7 added 75 mV of margin to the nominal cell at 1.08 V and
   12.5 mV at 0.70 V (make vmin-sweep).
 - Cause: at low supply the clamp hardly opened, since its NAND3 was too slow for the seven-stage
-  pulse from BOOST (next entries but two, "Clamp stayed closed at low supply"). In a run of the
+  pulse from BOOST (see "Clamp stayed closed at low supply" below). In a run of the
   vmin deck at 0.69 V and code 7 with the shifted cell, the lowest BLB while the word line was high
   was -2.8 mV.
 - Fix: the clamp's NAND3 has 0.9 um NMOS and the clamp two 1.2 um fingers. The write Vmin is now
