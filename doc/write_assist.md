@@ -196,15 +196,15 @@ The bench runs 50 static trips, two flip-level bisections and two single writes 
 
 ### Margin against supply
 
-`make vmin-sweep` bisects the flip level (VREF from -0.16 to +0.64 V in 8 steps, 3.1 mV) of the nominal and the shifted far cell at codes 0 and 7, at six supplies from 0.70 to 1.08 V at slow, and writes build/vmin_sweep.csv for the datasheet's plot. Its run at slow on the extracted column gave, in mV:
+`make vmin-sweep` bisects the flip level (VREF from -0.16 to +0.64 V in 8 steps, 3.1 mV) of the nominal and the shifted far cell at codes 0 and 7, at six supplies from 0.70 to 1.08 V at slow, and writes build/vmin_sweep.csv for the datasheet's plot. Its run at slow on the extracted column, on this revision, gave, in mV:
 
 | VDD (V) | Code 0, nominal | Code 0, shifted | Code 7, nominal | Code 7, shifted |
 |---|---|---|---|---|
-| 0.700 | 27.5 | -3.8 | 40.0 | 8.8 |
-| 0.776 | 68.1 | 30.6 | 102.5 | 74.4 |
-| 0.852 | 108.8 | 68.1 | 155.6 | 130.6 |
-| 0.928 | 149.4 | 102.5 | 205.6 | 177.5 |
-| 1.004 | 186.9 | 140.0 | 252.5 | 227.5 |
-| 1.080 | 227.5 | 174.4 | 302.5 | 277.5 |
+| 0.700 | 58.8 | 11.9 | 90.0 | 65.0 |
+| 0.776 | 99.4 | 46.2 | 143.1 | 118.1 |
+| 0.852 | 140.0 | 83.8 | 196.2 | 171.2 |
+| 0.928 | 180.6 | 121.2 | 252.5 | 224.4 |
+| 1.004 | 218.1 | 158.8 | 305.6 | 280.6 |
+| 1.080 | 258.8 | 196.2 | 361.9 | 336.9 |
 
-At 1.08 V the nominal margins are those of the trim bench. Code 7 adds 75 mV of margin to the nominal cell at 1.08 V and only 12.5 mV at 0.70 V, so the assist fades as the supply falls, which is why it buys so little Vmin (Design failures, "The assist bought 27 mV of write Vmin"). The sweep took 1464 s of CPU (756 s of wall time on two ngspice processes).
+At 1.08 V the nominal margins are those of the trim bench. Code 7 adds 103.1 mV of margin to the nominal cell at 1.08 V and 31.3 mV at 0.70 V, so the assist fades as the supply falls, and it buys 55.5 mV of write Vmin. With the 0.6 um clamp it added 75 mV and 12.5 mV (Design failures, "The assist bought 27 mV of write Vmin"). The sweep took 25.3 min of CPU (13 min of wall time on two ngspice processes, on a loaded machine).
