@@ -1,12 +1,26 @@
 # Run time
 
-The pattern bench is the longest run of the project. It simulates the whole macro, about 2,600 MOSFETs (1,536 of them in the cells) with the extracted write column in each data bit, over 70 cycles of 10 ns. At typical it takes 21.3 minutes of CPU on one thread (`make benchmark`), and the five corners run in parallel in CI, so the pattern bench alone sets about 25 minutes of the wall time of `make test` on an 8-core machine. `.ci/run` on a clean clone took 45.0 minutes of wall time and 322 minutes of user CPU in all, with the model bench at five corners and the 30-sample trim bench running beside the pattern.
+CI runs `signoff run` on both configurations, and a later machine may have only two cores, so the whole run must stay within about 200 minutes of CPU to end inside CI's 120 minutes there. The README gives the CPU time of every bench, measured in a clean-clone run of `.ci/run`. This note says what dominates and which looser settings the benches take, with the runs that show that their figures do not move.
 
-What dominates is device evaluation. Every MOSFET is a PSP model compiled through OSDI, and ngspice evaluates all of them at every time point, idle cells included. A time point costs about 0.1 s, and the run takes about 200 points a cycle, since every internal edge of the self-timed access needs several steps. The time step is free between edges (a maximum of 2 ns), KLU is the solver, reltol is 3e-4, and the deck saves only Q and the cell nodes.
+## What dominates
 
-Two changes would shorten it, and neither is adopted yet:
+Device evaluation dominates. Every MOSFET is a PSP model compiled through OSDI, and ngspice evaluates all of them at every time point, idle cells included. The pattern bench simulates the whole macro, about 2,600 MOSFETs (1,536 of them in the cells) with the extracted write column in each data bit, over 70 cycles of 10 ns, and takes about 200 time points a cycle, since every internal edge of the self-timed access needs several steps. The time step is free between edges (a maximum of 2 ns), KLU is the solver, and the deck saves only Q and the cell nodes. The five pattern corners, the 30-sample benches (wmargin, the trim bench's samples, the offset search) and the model bench's five block sets make up most of the run.
 
-- Split the pattern into its write half and its read half, the second started from the cell states at the end of the first. The two halves would run in parallel, so the long pole would be about half as long.
-- Relax reltol from 3e-4 to 1e-3. A run of the first cut at typical took 735 s instead of 1,162 s with 128 of 128 bits and no disturbed cell, but the same setting moved the undershoot figures by 10 to 20% in a test run, so it would stay limited to the pass or fail of the pattern.
+## Looser settings
 
-The write-assist benches no longer carry a whole slice. nbl, wmargin, wcode and access run one write column with its read path (benches/wcolumn.inc), about 60% of the devices of the slice they used before.
+A bench takes a looser setting only where its figures agree with the tighter one:
+
+| Bench | Setting | Check | Result |
+|---|---|---|---|
+| pattern | reltol 7e-4 (was 3e-4) | all five corners at 3e-4 and at 7e-4 | 128 of 128 bits, 0 disturbed cells, 0 Q changes and the write-then-read word at every corner, both ways |
+| decode | reltol 1e-3 (was 1e-4) | typical and slow at 1e-3 against the sign-off run at 1e-4 | 0 errors and 64 addresses at both |
+| saoffset | 7 search steps (2.3 mV) and a 5 ps print step, was 10 steps and 2 ps | 30 samples at typical and fast with both | sigma 27.4 against 27.1 mV at typical, 30.7 against 31.0 mV at fast; delay unchanged |
+| wmargin | 6 steps between 0.20 and 0.456 V (4 mV), was 8 steps between -0.16 and 0.64 V | the window holds every sample of the sign-off run (318 to 359 mV) with room on both sides | a sample outside the window stops the deck |
+| trim | samples in 5 steps of 6.25 mV, was 6 of 3.125 mV; nominal margins in 7 steps between 0.12 and 0.52 V, was 8 between -0.16 and 0.64 V (3.1 mV both) | quantisation adds about 0.1 mV to a 17 to 20 mV sigma; every code's margin of the sign-off run (259 to 362 mV) lies inside the window | a margin outside the window stops the bench |
+| model | the timing deck's searches in two fewer runs each, a quarter of the timing bench's resolution | the model uses these figures only as windows on its inputs; model_access at typical 0.0036% either way | |
+
+The pattern bench at reltol 1e-3 read all of its bits at four corners, but at fs_hot it stopped at 207 ns with a time step too small on LOPEN, so 7e-4 was taken. The same deck at 5e-4 and 7e-4 passed at fs_hot (14.4 and 12.5 min of CPU), and 7e-4 passed at the other four corners as well (56.5 min of CPU for the four). At typical the first cut's pattern took 1,162 s at reltol 3e-4 and 735 s at 1e-3. On this revision one corner takes about 18.5 min of CPU at 3e-4 (92.5 min for the five) and 12.5 to 14 min at 7e-4.
+
+## Runs outside CI
+
+The make targets of the README's command table run outside CI: `make timing-table` about 36 min of CPU, `make vmin-sweep` about 25 min, `make trim-low` about 57 min, `make crossings` about 40 min, `make corners` about 50 min. Their figures are recorded in the notes that the table names.

@@ -94,7 +94,7 @@ The nominal cell flips before the plates fall at every supply, by 1.1 ns at 1.08
 
 ## Trim code
 
-The trim bench measures, at slow on the extracted column, the nominal write margin of every code by the wmargin bench's bisection (-0.16 to +0.64 V in 8 steps), and the sigma of the far cell's flip level over 30 fixed-seed samples at code 0 on the kit's mismatch sections (5 steps of 6.25 mV about the nominal level). It writes both into the model's parameter file, runs the controller around the model in Icarus and compares the pick with benches/trim_code.inc. Figures from the trim bench in the sign-off run:
+The trim bench measures, at slow on the extracted column, the nominal write margin of every code by the wmargin bench's bisection (0.12 to 0.52 V in 7 steps, 3.1 mV), and the sigma of the far cell's flip level over 30 fixed-seed samples at code 0 on the kit's mismatch sections (5 steps of 6.25 mV about the nominal level). It writes both into the model's parameter file, runs the controller around the model in Icarus and compares the pick with benches/trim_code.inc. Figures from the trim bench in the sign-off run:
 
 | Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
