@@ -20,7 +20,7 @@ runs `signoff sim crossings/crossings.toml rsnm saoffset hold access nbl --corne
 
 ## Results
 
-Every row that these benches feed was met at every crossing, except our own hold_time row (at most 0.05 ns at a 300 ps CLK edge), which stands unmet in signoff/pending and is also over its bound at ten of the twelve crossings. The hold within the benches' 0.1 ns input move (hold_input_move) holds at all of them. The worst figure of each row, from `make crossings` on this revision (84.5 min of CPU):
+Every row that these benches feed was met at every crossing, except our own hold_time row (at most 0.05 ns at a 300 ps CLK edge), which stands unmet in signoff/pending and is also over its bound at nine of the twelve crossings. The hold within the benches' 0.1 ns input move (hold_input_move) holds at all of them. The worst figure of each row, from `make crossings` on this revision (84.5 min of CPU):
 
 | Crossing | Process | VDD (V) | Temp (C) | MIM | read SNM (mV) | SA offset sigma (mV) | SA delay (ps) | hold (ns) | read (ns) | split (mV) | top_far (mV) | NBL (mV) | DLB (mV) | min step (mV) | step evenness | flips | midpoint (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -38,6 +38,6 @@ Every row that these benches feed was met at every crossing, except our own hold
 | ff_mim_bcs | ff | 1.32 | 125 | bcs | 101 | 19.4 | 249 | 0.044 | 1.17 | 1273 | 173 | 242 | 216 | 22.8 | 0.92 | 0 | 655 |
 
 - Read SNM and SA offset sigma come from 3 samples each, so they show that the blocks work there and are no statistic to hold against the rows. The lowest read SNM, 81 mV (mean less 3 sigma of 3 samples), is ff at 1.08 V and 125 C, the weakest read stability of the range.
-- The hold column is the hold bench's worse input edge at a 300 ps CLK edge, with both latch enables from ctrl. It is longest at sf, 1.08 V, 125 C (0.069 ns) and at slow with the small MIM (0.082 ns, the slow corner itself).
+- The hold column is the hold bench's worse input edge at a 300 ps CLK edge, with both latch enables from ctrl. It is longest at sf, 1.08 V, 125 C (0.069 ns) and at ss, 1.08 V, -40 C with the large MIM (0.082 ns, the slow corner's transistors).
 - NBL and DLB are the lowest levels at the top code. They stay at 254 mV or less at every crossing, against the 300 mV of our own depth rows at fast, whose worst case is the fast corner at -40 C (279.5 mV).
 - top_far stays at 151 mV or more, inside the 120 mV bound, and the smallest rise from one code to the next is 20.0 mV, at least 0.90 of the mean step.
