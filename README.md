@@ -166,7 +166,9 @@ plot (doc/write_assist.md, Write Vmin).
 ### Crossings
 
 `make crossings` runs the shortest bench of every block at twelve crossings of process, supply,
-temperature and MIM corner that the five corners leave out (doc/crossings.md).
+temperature and MIM corner that the five corners leave out. On this revision every row that those
+benches feed was met at every crossing except our own hold_time, which is unmet at the corners too
+(doc/crossings.md).
 
 ### Faults
 
