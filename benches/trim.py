@@ -115,7 +115,7 @@ def main():
 
     # NOMINAL FLIP LEVEL OF EVERY CODE
     def nominal(code):
-        settings = {"mode": 1, "code": code, "low": NOMINAL_WINDOW[0], "high": NOMINAL_WINDOW[1],
+        settings = {"code": code, "low": NOMINAL_WINDOW[0], "high": NOMINAL_WINDOW[1],
                     "steps": NOMINAL_STEPS}
         return runner.ngspice(f"code_{code}", DECK, ("flip_level_mv",), settings=settings)["flip_level_mv"]
     margins = list(pool.map(nominal, CODES))
@@ -124,7 +124,7 @@ def main():
     centre = margins[SIGMA_CODE] / 1000
 
     def sample(seed):
-        settings = {"mode": 1, "code": SIGMA_CODE, "low": round(centre - SAMPLE_HALF_WINDOW, 6),
+        settings = {"code": SIGMA_CODE, "low": round(centre - SAMPLE_HALF_WINDOW, 6),
                     "high": round(centre + SAMPLE_HALF_WINDOW, 6), "steps": SAMPLE_STEPS}
         return runner.ngspice(f"sample_{seed}", DECK, ("flip_level_mv",), settings=settings,
                               header=mismatch_header(header, seed))["flip_level_mv"]

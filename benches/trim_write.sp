@@ -22,94 +22,56 @@ VREF vref 0 {vref}
 
 .control
 set num_threads=1
-* Mode 1 bisects the flip level of one code, mode 2 finds the first code that writes. A repeat
-* count is read when the block is parsed, so every variable has a value in both modes.
+* The bench sets the code, the window and the steps. A repeat count is read when the block is
+* parsed, so every variable has a value before the settings arrive.
 set code = 0
 set low = 0
 set high = 0
 set steps = 1
-set level = 0
 * BENCH SETTINGS
 save v(vdd) v(xw.xc_x15_q) v(xw.xc_x15_qb)
 set tend = 8n
 
 * FLIP LEVEL
 * The highest VREF that still writes the far cell at one code, by the wmargin bench's bisection.
-if $mode = 1
-  let bit2 = floor($code/4)
-  let bit1 = floor($code/2) - 2*floor($code/4)
-  let bit0 = $code - 2*floor($code/2)
-  set bit2 = "$&bit2"
-  set bit1 = "$&bit1"
-  set bit0 = "$&bit0"
-  alterparam trim2 = $bit2
-  alterparam trim1 = $bit1
-  alterparam trim0 = $bit0
-  set start_low = $low
-  set start_high = $high
-  repeat $steps
-    let middle = ($low + $high)/2
-    set middle = "$&middle"
-    alterparam vref = $middle
-    reset
-    tran 100p $tend 0 2n
-    meas tran supply find v(vdd) at=$tend
-    meas tran q_end find v(xw.xc_x15_q) at=$tend
-    meas tran qb_end find v(xw.xc_x15_qb) at=$tend
-    if q_end - qb_end gt supply/2
-      set low = $middle
-    else
-      set high = $middle
-    end
-  end
-  if $low = $start_low
-    echo "error: the far cell was not written at any VREF of the window at code $code"
-    quit 1
-  end
-  if $high = $start_high
-    echo "error: the far cell was written at every VREF of the window at code $code"
-    quit 1
-  end
-  let level = 1000*$low
-  let resolution = 1000*($high - $low)
-  echo "flip_level_mv = $&level"
-  echo "resolution_mv = $&resolution"
-end
-
-* FIRST WRITING CODE
-* Codes from 0 upward at one VREF, until the far cell is written.
-if $mode = 2
-  alterparam vref = $level
-  set first = -1
-  foreach code 0 1 2 3 4 5 6 7
-    if $first = -1
-      let bit2 = floor($code/4)
-      let bit1 = floor($code/2) - 2*floor($code/4)
-      let bit0 = $code - 2*floor($code/2)
-      set bit2 = "$&bit2"
-      set bit1 = "$&bit1"
-      set bit0 = "$&bit0"
-      alterparam trim2 = $bit2
-      alterparam trim1 = $bit1
-      alterparam trim0 = $bit0
-      reset
-      tran 100p $tend 0 2n
-      meas tran supply find v(vdd) at=$tend
-      meas tran q_end find v(xw.xc_x15_q) at=$tend
-      meas tran qb_end find v(xw.xc_x15_qb) at=$tend
-      if q_end - qb_end gt supply/2
-        set first = $code
-      else
-        echo "code $code does not write at VREF $level V"
-      end
-    end
-  end
-  if $first = -1
-    echo "first_write_code = 8"
+let bit2 = floor($code/4)
+let bit1 = floor($code/2) - 2*floor($code/4)
+let bit0 = $code - 2*floor($code/2)
+set bit2 = "$&bit2"
+set bit1 = "$&bit1"
+set bit0 = "$&bit0"
+alterparam trim2 = $bit2
+alterparam trim1 = $bit1
+alterparam trim0 = $bit0
+set start_low = $low
+set start_high = $high
+repeat $steps
+  let middle = ($low + $high)/2
+  set middle = "$&middle"
+  alterparam vref = $middle
+  reset
+  tran 100p $tend 0 2n
+  meas tran supply find v(vdd) at=$tend
+  meas tran q_end find v(xw.xc_x15_q) at=$tend
+  meas tran qb_end find v(xw.xc_x15_qb) at=$tend
+  if q_end - qb_end gt supply/2
+    set low = $middle
   else
-    echo "first_write_code = $first"
+    set high = $middle
   end
 end
+if $low = $start_low
+  echo "error: the far cell was not written at any VREF of the window at code $code"
+  quit 1
+end
+if $high = $start_high
+  echo "error: the far cell was written at every VREF of the window at code $code"
+  quit 1
+end
+let level = 1000*$low
+let resolution = 1000*($high - $low)
+echo "flip_level_mv = $&level"
+echo "resolution_mv = $&resolution"
 rusage time
 .endc
 .end
