@@ -416,11 +416,14 @@ which come later. Each of them says so and stands in no row yet.
    * - R45
      - 200 CPU minutes needs a budget a bench.
      - serious
-     - The pattern bench runs at reltol 1e-3, since at every corner it reads the same bits and
-       leaves the same cells at 3e-4. The offset search runs seven steps with a 5 ps print step
-       (the same sigma within 1.1%). The stressed pick is gone, the setup and hold table, the
-       margin against supply and the low-supply trim are make targets, and the README gives the
-       CPU time of every bench.
+     - The pattern bench runs at reltol 7e-4, since at every corner it reads the same bits and
+       leaves the same cells as at 3e-4 (1e-3 stopped at fs_hot on a time step too small), and
+       the decode bench at 1e-3. The offset search runs seven steps with a 5 ps print step (the
+       same sigma within 1.1%), the write-margin bisections run in windows about their levels,
+       and the model takes the timing deck's searches at a quarter of the timing bench's
+       resolution. The stressed pick is gone, the setup and hold table, the margin against
+       supply and the low-supply trim are make targets, and the README gives the CPU time of
+       every bench (doc/run_time.md).
      - the README's CPU budget and the clean-clone CI run
    * - R46
      - A ratio of margin to undershoot code by code lies inside the bisection's steps.
