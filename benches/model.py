@@ -25,10 +25,11 @@ FAR_WORD = 60                         # row 15, way 0
 NEAR_WORD = 56                        # row 14, way 0
 WORDS = 64
 SIMULATORS = 2                        # ngspice runs at once
-# The model's timing windows take the timing deck's searches in two fewer runs each, at a quarter of
-# the timing bench's resolution (20 ps for setup and hold, 60 ps for the phases, 0.375 ns for the
-# cycle), which nearly halves the deck's time at each corner.
-TIMING_SETTINGS = {"steps": 4, "edgesteps": 2}
+# The model's timing windows come from the timing deck at the benches' 100 ps CLK edge, holds too,
+# and in fewer runs: 10 ps for setup and hold (the timing bench 5 ps), 60 ps for the phases and
+# 0.375 ns for the cycle (15 ps and 94 ps). At the 300 ps edge of the hold rows, three runs a bound
+# left some holds outside their 0.08 ns ranges at fast.
+TIMING_SETTINGS = {"steps": 4, "edgesteps": 3, "holdedge": "100e-12"}
 
 
 class BenchError(Exception):

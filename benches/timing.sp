@@ -137,12 +137,12 @@ save xc.idle xw.xc_x15_q xw.xc_x15_qb xw.xc_x14_q xw.xc_x14_qb
 set steps = 6
 set edgesteps = 4
 set tstep = 100p
-* BENCH SETTINGS
 let supply = @vdd[dc]
 let value = @vsetupedge[dc]
 set setupedge = "$&value"
 let value = @vholdedge[dc]
 set holdedge = "$&value"
+* BENCH SETTINGS
 set rail = "$&supply"
 let value = supply/2
 set half = "$&value"

@@ -420,8 +420,8 @@ which come later. Each of them says so and stands in no row yet.
        leaves the same cells as at 3e-4 (1e-3 stopped at fs_hot on a time step too small), and
        the decode bench at 1e-3. The offset search runs seven steps with a 5 ps print step (the
        same sigma within 1.1%), the write-margin bisections run in windows about their levels,
-       and the model takes the timing deck's searches at a quarter of the timing bench's
-       resolution. The stressed pick is gone, the setup and hold table, the margin against
+       and the model takes the timing deck's searches at a coarser resolution than the
+       timing bench. The stressed pick is gone, the setup and hold table, the margin against
        supply and the low-supply trim are make targets, and the README gives the CPU time of
        every bench (doc/run_time.md).
      - the README's CPU budget and the clean-clone CI run

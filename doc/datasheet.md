@@ -196,7 +196,8 @@ is the ctrl and sdelay delay from the word-line enable to SAE, less the row deco
 word line, plus the sense amplifier's delay to Q. The weakest cell's split at SAE decides between
 data and X. A write passes when the measured nominal margin of the code at that VDD, less 3 sigma,
 is above the write reference. A setup or hold violation, or a phase or cycle shorter than measured,
-makes the affected word X. The leakage output is 256 times one cell's standby current. Supplies more
+makes the affected word X. The setup and hold windows are those of a 100 ps CLK edge, from the
+timing deck at a coarser resolution than the timing bench (10 ps). The leakage output is 256 times one cell's standby current. Supplies more
 than 10 mV from the characterized point give X.
 
 ## Plots

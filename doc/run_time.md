@@ -17,7 +17,7 @@ A bench takes a looser setting only where its figures agree with the tighter one
 | saoffset | 7 search steps (2.3 mV) and a 5 ps print step, was 10 steps and 2 ps | 30 samples at typical and fast with both | sigma 27.4 against 27.1 mV at typical, 30.7 against 31.0 mV at fast; delay unchanged |
 | wmargin | 6 steps between 0.20 and 0.456 V (4 mV), was 8 steps between -0.16 and 0.64 V | the window holds every sample of the sign-off run (318 to 359 mV) with room on both sides | a sample outside the window stops the deck |
 | trim | samples in 5 steps of 6.25 mV, was 6 of 3.125 mV; nominal margins in 7 steps between 0.12 and 0.52 V, was 8 between -0.16 and 0.64 V (3.1 mV both) | quantisation adds about 0.1 mV to a 17 to 20 mV sigma; every code's margin of the sign-off run (259 to 362 mV) lies inside the window | a margin outside the window stops the bench |
-| model | the timing deck's searches in two fewer runs each, a quarter of the timing bench's resolution | the model uses these figures only as windows on its inputs; model_access at typical 0.0036% either way | |
+| model | the timing deck's searches in fewer runs: 10 ps for setup and hold, 60 ps for the phases, 0.375 ns for the cycle (the timing bench 5, 15 and 94 ps) | the model uses these figures only as windows on its inputs, and a coarser hold is the longer one; model_access at typical 0.0036% either way | two runs a bound left bounds outside their ranges at fast and fs_hot, so three are taken |
 
 The pattern bench at reltol 1e-3 read all of its bits at four corners, but at fs_hot it stopped at 207 ns with a time step too small on LOPEN, so 7e-4 was taken. The same deck at 5e-4 and 7e-4 passed at fs_hot (14.4 and 12.5 min of CPU), and 7e-4 passed at the other four corners as well (56.5 min of CPU for the four). At typical the first cut's pattern took 1,162 s at reltol 3e-4 and 735 s at 1e-3. On this revision one corner takes about 18.5 min of CPU at 3e-4 (92.5 min for the five) and 12.5 to 14 min at 7e-4.
 
