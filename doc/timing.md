@@ -108,7 +108,7 @@ No search failed. The setup rows are taken at a 100 ps edge alone, and the hold 
 
 ## Not covered
 
-- The rows were run at slow and fast, and the table against the CLK edge adds sf_cold. The deck was not run at fs_hot, nor with mismatch, and typical only inside the model bench.
+- The rows were run at slow and fast, and the table against the CLK edge adds sf_cold. The deck was not run at fs_hot, nor with mismatch, except inside the model bench, which runs it at every corner at a 100 ps CLK edge for holds too and with fewer runs a search (10 ps for setup and hold), for the model's windows alone.
 - A is measured on A5 and A2 moving in opposite directions. A4, A3 and the column bits A1 and A0 were not moved, and neither was the pair of directions with A5 falling and A2 rising. Every latch is the same cell, so their timing follows the rising and falling figures above.
 - CEN is measured against a write only, so a read that CEN turns on or off was not run.
 - The cycle is measured for the write then read pair alone, at 50% duty.
