@@ -22,6 +22,9 @@ SAMPLE_WINDOW = (-0.25, 0.15)        # about the nominal flip level of the sigma
 SAMPLE_STEPS = 8                     # 1.56 mV
 CHECK_WINDOW = (-0.10, 0.10)
 CHECK_STEPS = 7                      # 1.56 mV
+SENSITIVITY_SIGMAS = 2               # each parameter moved by +-2 sigma for its central difference
+SENSITIVITY_WINDOW = 0.08            # V either side of the nominal flip level of the sigma code
+SENSITIVITY_STEPS = 8                # 0.625 mV, about 0.16 mV on a one-sigma sensitivity
 GUARD = 5                            # the production guard step, from the trim bench at 1.08 V
 CLOCK_NS = 400.0                     # longer than the write at the low supply (vmin bench window)
 
@@ -38,6 +41,17 @@ def agreement(shifted_mv, nominal_mv, spread, samples):
     """Distance of the shifted cell's margin from the model's figure, nominal margin less 3 sigma,
     in units of that figure's uncertainty; at most 1 agrees."""
     return abs(shifted_mv - (nominal_mv - 3 * spread)) / uncertainty(spread, samples)
+
+
+def sensitivity(up_mv, down_mv, step_sigmas=SENSITIVITY_SIGMAS):
+    """Margin change for one sigma of a parameter, by the central difference of the margins with
+    the parameter moved up and down by step_sigmas."""
+    if not step_sigmas > 0:
+        raise BenchError(f"a central difference needs a positive step, not {step_sigmas}")
+    for value in (up_mv, down_mv):
+        if value is None or not math.isfinite(value):
+            raise BenchError(f"no margin for a central difference: {value}")
+    return (up_mv - down_mv) / (2 * step_sigmas)
 
 
 def middle_supply(vmin_low_code, vmin_high_code):
@@ -104,6 +118,30 @@ def main():
     levels = complete(sampled)
     spread = statistics.stdev(levels)
 
+    # THE SHIFTED CELL AT THIS SUPPLY
+    # The cell checked against the model moves along the sensitivities of this write margin itself
+    # (code 0 at this supply), by central differences of bisected margins, and not along the static
+    # trip's: at 1.08 V the two directions agree about the drop, at this supply they do not.
+    keys = list(bench.sigmas)
+    fine = (round(centre - SENSITIVITY_WINDOW, 6), round(centre + SENSITIVITY_WINDOW, 6))
+    cases = [(key, sign) for key in keys for sign in (1, -1)]
+
+    def moved(case):
+        key, sign = case
+        values = dict(bench.zero)
+        step = sign * SENSITIVITY_SIGMAS * bench.sigmas[key]
+        values[key] = values[key] + step
+        label = f"sens_{key[0]}_{key[1]}_{'up' if sign > 0 else 'down'}"
+        return write_margin(bench, bench.shifted_column(label, values), label, supply, SIGMA_CODE, fine,
+                            SENSITIVITY_STEPS)
+    found = dict(zip(cases, pool.map(moved, cases)))
+    dynamic = {key: sensitivity(found[(key, 1)], found[(key, -1)]) for key in keys}
+    dynamic_sigma = vmin.combine(dynamic)
+    # Each parameter moves against its sensitivity by its share of 3 sigma, so the margin falls by
+    # 3 of its own kit sigma, as the vmin bench lowers the static trip.
+    checked_cell = bench.shifted_column("cells_shifted_dynamic", vmin.parameter_values(
+        vmin.shifts(dynamic, bench.sigmas)))
+
     # PICK ON THE MODEL
     # Reads stay at the characterised supply, where the read path holds its split; the writes run
     # at the low supply with the margins of this bench.
@@ -121,9 +159,13 @@ def main():
         raise BenchError(f"the model's first pass at {supply * 1000:.1f} mV is {first}, so there is no code below it")
     checked = (first - 1, first)
     shifted_margins = dict(zip(checked, pool.map(
-        lambda code: write_margin(bench, shifted, "shifted", supply, code, CHECK_WINDOW, CHECK_STEPS), checked)))
-    if None in shifted_margins.values():
-        raise BenchError(f"the access of the shifted column does not complete at {supply * 1000:.1f} mV")
+        lambda code: write_margin(bench, checked_cell, "shifted", supply, code, CHECK_WINDOW, CHECK_STEPS), checked)))
+    static_margins = dict(zip(checked, pool.map(
+        lambda code: write_margin(bench, shifted, "static", supply, code, CHECK_WINDOW, CHECK_STEPS), checked)))
+    if None in shifted_margins.values() or None in static_margins.values():
+        raise BenchError(f"the access of a shifted column does not complete at {supply * 1000:.1f} mV")
+    code0 = vmin.outcome(checked_cell.ngspice("shifted_code0", vmin.WRITE_DECK, vmin.WRITE_FIGURES, settings={
+        "supply": f"{supply:.6g}", "code": 0, "tend": vmin.WINDOW, "vref": "0"}))
     pool.shutdown()
 
     for code, margin in enumerate(margins):
@@ -136,6 +178,11 @@ def main():
     print(f"low_timing_failures = {SAMPLES - len(levels)}")
     print(f"low_sigma_mean_mv = {statistics.mean(levels):.2f}")
     print(f"kit_sigma_mv = {kit_sigma:.2f}")
+    print("device         parameter  sensitivity_mv_per_sigma  (code 0 margin at this supply)")
+    for key in keys:
+        print(f"{key[0]:<14} {key[1]:<10} {dynamic[key]:.3f}")
+    print(f"low_kit_sigma_mv = {dynamic_sigma:.2f}")
+    print(f"kit sigma of this margin {dynamic_sigma:.2f} mV (cell devices only) against {spread:.2f} mV sampled")
     print(f"low_uncertainty_mv = {uncertainty(spread, len(levels)):.2f}")
     print(f"low_first_pass = {first}")
     print(f"low_picked_code = {picked['picked_code']}")
@@ -145,6 +192,8 @@ def main():
         print(f"low_model_{label}_mv = {model_mv:.2f}")
         print(f"low_shifted_{label}_mv = {shifted_margins[code]:.2f}")
         print(f"low_agreement_{label} = {agreement(shifted_margins[code], margins[code], spread, len(levels)):.3f}")
+        print(f"low_static_{label}_mv = {static_margins[code]:.2f}")
+    print(f"low_code0_fails = {int(code0 != 'written')}")
     print(f"low_first_writes = {int(shifted_margins[first] > 0)}")
     print(f"low_below_fails = {int(shifted_margins[first - 1] < 0)}")
     print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")

@@ -436,9 +436,11 @@ which come later. Each of them says so and stands in no row yet.
      - A far cell shifted by the sampled 3 sigma agrees with the model by construction.
      - serious
      - The far cell is shifted along the static write trip's sensitivity to each of its 24
-       device parameters, by the kit's per-device figures. `make trim-low` picks on the model
-       at a supply between that cell's write Vmins, and bisects the shifted cell on transistors
-       at the first pass and the code below.
+       device parameters, by the kit's per-device figures, for the Vmins. `make trim-low` picks
+       on the model at a supply between that cell's write Vmins, shifts the cell again along the
+       sensitivities of the write margin at that supply, and bisects it on transistors at the
+       first pass and the code below. The rows are unmet after three attempts, because the
+       cell's own mismatch gives 9.0 mV of the samples' 14.2 mV.
      - own rows low_first_pass, low_agreement_first, low_agreement_below, low_first_writes,
        low_below_fails (sweeps/sweeps.toml, recorded in doc/write_assist.md)
    * - R59

@@ -44,3 +44,18 @@ def test_complete_leaves_out_the_samples_without_an_access():
 def test_complete_needs_two_samples():
     with pytest.raises(BenchError):
         trim_low.complete([None, 12.0, None])
+
+
+def test_sensitivity_known_answer_and_sign():
+    assert trim_low.sensitivity(14.0, 6.0, 2) == pytest.approx(2.0)
+    assert trim_low.sensitivity(6.0, 14.0, 2) == pytest.approx(-2.0)
+    assert trim_low.sensitivity(14.0, 6.0, 1) == pytest.approx(4.0)
+
+
+def test_sensitivity_missing_or_bad_input_fails():
+    with pytest.raises(BenchError):
+        trim_low.sensitivity(None, 6.0)
+    with pytest.raises(BenchError):
+        trim_low.sensitivity(5.0, float("nan"))
+    with pytest.raises(BenchError):
+        trim_low.sensitivity(5.0, 4.0, 0)

@@ -129,9 +129,9 @@ Trim at a low supply):
 |---|---|---|---|
 | low_first_pass | code 1 to 7 | 6 at 644.4 mV | met |
 | low_first_writes | 1 | 1 | met |
-| low_below_fails | 1 | 0: the shifted cell writes at code 5 too | unmet, in signoff/pending |
-| low_agreement_first | at most 1 standard error | 3.08 | unmet, in signoff/pending |
-| low_agreement_below | at most 1 standard error | 2.81 | unmet, in signoff/pending |
+| low_below_fails | 1 | 0: the shifted cell writes at code 5 too | unmet after three attempts, in signoff/pending |
+| low_agreement_first | at most 1 standard error | 2.81 | unmet after three attempts, in signoff/pending |
+| low_agreement_below | at most 1 standard error | 2.55 | unmet after three attempts, in signoff/pending |
 
 The leakage figure of the nominal array reads about 12% below arrays whose cells each draw their
 own mismatch, so both are given. The stretch row vmin_gain_mv is printed and gates nothing; it is
@@ -149,9 +149,11 @@ picks code 5 on the model, the code in benches/trim_code.inc that every transist
 
 `make trim-low` shows the pick deciding: halfway between the write Vmins of a far cell shifted to
 mean less 3 sigma (644.4 mV at slow), the controller writing at that supply and reading at 1.08 V
-finds its first pass at code 6. On the transistors the shifted cell writes at code 5 already, 17
-to 18 mV above the model's figure at codes 5 and 6, so the model is cautious by one code there
-(doc/write_assist.md, Trim at a low supply).
+finds its first pass at code 6, and code 0 fails for the shifted cell. On the transistors that cell
+writes at code 5 already, 15 to 17 mV above the model's figure at codes 5 and 6, so the model is
+cautious by one code there. The far cell's own devices give its margin a sigma of 9.0 mV, while the
+model takes the 14.2 mV of samples in which the whole column draws its mismatch (doc/write_assist.md,
+Trim at a low supply).
 
 ### Write Vmin
 

@@ -165,7 +165,8 @@ With a sigma of 19.9 mV, G is 5 (four codes add only 46.9 mV from code 2), the f
 and the controller picks code 5, the code that every transistor bench runs. At 644.4 mV, halfway
 between the shifted far cell's write Vmins, code 0 fails and the pick decides: writing at that supply
 and reading at 1.08 V, the controller's first pass on the model is code 6, while the shifted cell on
-the transistors writes from code 5 (`make trim-low`, doc/write_assist.md).
+the transistors writes from code 5, so the model is cautious by one code there (`make trim-low`,
+doc/write_assist.md).
 
 rtl/trimctl.sv has these ports (parameter G, default 5):
 

@@ -204,3 +204,17 @@ simulation of the schematic unless it says otherwise.
 - Fix: the NAND3 has 0.9 um NMOS. The bit line now reaches -144, -119, -103 and -85 mV at 1.08,
   0.9, 0.8 and 0.7 V. Faster PMOS in the same gate (0.6 um) closed the clamp 145 ps sooner but
   cut the gain ratio from 0.72 to 0.67 (seven-step bisections), so they stay at 0.3 um.
+
+## Low-supply trim check stayed one code below the model
+
+- Seen: at 644.4 mV, slow, -40 C, the far cell shifted to mean less 3 sigma writes at code 5 with
+  9.4 mV of margin, where the model (nominal margin less 3 sampled sigma) gives -5.7 mV and picks
+  its first pass at code 6 (`make trim-low`). Shifting along the static trip's sensitivities at
+  1.08 V or at 644.4 mV, or along the write margin's own sensitivities at 644.4 mV, moved the
+  shifted cell's margins by less than 2 mV.
+- Cause: the far cell's own devices give the code-0 margin a kit sigma of 9.0 mV there, while the
+  30 samples, in which every device of the column draws its mismatch, give 14.2 mV. The rest
+  comes from the write driver, the mux leg, the column's other cells and the control, whose timing
+  at that supply fails outright on three samples of 30.
+- Fix: open. The model's sigma would have to be split into the cell's part and the column's, or
+  the shifted die would have to carry the column's mismatch too. The rows stay in signoff/pending.

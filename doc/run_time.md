@@ -23,4 +23,4 @@ The pattern bench at reltol 1e-3 read all of its bits at four corners, but at fs
 
 ## Runs outside CI
 
-The make targets of the README's command table run outside CI: `make timing-table` about 36 min of CPU, `make vmin-sweep` about 25 min, `make trim-low` about 57 min, `make crossings` about 85 min, `make corners` about 50 min. Their figures are recorded in the notes that the table names.
+The make targets of the README's command table run outside CI: `make timing-table` about 36 min of CPU, `make vmin-sweep` about 25 min, `make trim-low` about 116 min, `make crossings` about 85 min, `make corners` about 50 min. Their figures are recorded in the notes that the table names.

@@ -115,9 +115,10 @@ At 1.08 V code 0 passes on every die, so the pick decides nothing there. `make t
 - It finds the shifted cell and its two Vmins as the vmin bench does, and takes the supply halfway between them.
 - At that supply it bisects the nominal margin of every code (-0.16 to +0.64 V in 8 steps) and the flip level of 30 fixed-seed samples at code 0 (the trim bench's seeds, 8 steps of 1.56 mV over 0.4 V). A sample whose control does not complete an access there says nothing of its cell, so it is counted and left out of sigma.
 - It writes those margins and that sigma into the model's parameter file, with the block runs at 1.08 V, and runs the controller around the model. The bench drives the model's supply at the low level in write cycles and at 1.08 V in read cycles, as a write-Vmin screen does, because the read path's split at SAE is below the model's six-sigma floor at the low supply (about 113 mV at 0.75 V in a scratch run of the access deck at slow). The clock is 400 ns and the inputs move half a period after the edge, so no window of the 1.08 V timing applies.
-- On the transistors it bisects the shifted cell's margin at the model's first pass and at the code below (-0.10 to +0.10 V in 7 steps, 1.56 mV), and compares each with the model's figure, the nominal margin less 3 sigma, in standard errors of 3 sigma from the samples (3 sigma divided by the root of twice the samples less one, about 13% of 3 sigma).
+- At that supply it takes the far cell's own sensitivities: the code-0 margin with each of the cell's 24 device parameters moved 2 kit sigma up and down (8 steps of 0.625 mV in a window of 80 mV either side of the nominal level), by central differences. It shifts the cell along those sensitivities to mean less 3 sigma of this margin, and prints that kit sigma beside the sampled one.
+- On the transistors it bisects that shifted cell's margin at the model's first pass and at the code below (-0.10 to +0.10 V in 7 steps, 1.56 mV), and compares each with the model's figure, the nominal margin less 3 sigma, in standard errors of 3 sigma from the samples (3 sigma divided by the root of twice the samples less one, about 13% of 3 sigma). The cell shifted along the static trip's sensitivities (the vmin bench's cell) is bisected at the same two codes for comparison, and code 0 is tried once with VREF at VSS.
 
-The run at slow (`make trim-low`, extracted column, 56.5 min of CPU, 43 min of wall time on a loaded machine) gave:
+The run at slow (`make trim-low`, extracted column, 116 min of CPU on a loaded machine) gave:
 
 | Figure | Value |
 |---|---|
@@ -126,11 +127,22 @@ The run at slow (`make trim-low`, extracted column, 56.5 min of CPU, 43 min of w
 | Nominal margin, codes 0 to 7 (mV) | 30.6, 18.1, 21.3, 24.4, 30.6, 36.9, 43.1, 49.4 |
 | Sigma at code 0, samples | 14.2 mV about 26.1 mV, 27 samples |
 | Samples whose control failed | 3 of 30 |
+| Kit sigma of the code-0 margin, far cell's devices only | 9.0 mV |
+| Largest sensitivities (mV a sigma) | access_qb vth -8.0, access_q vth -3.4, pull_up_qb vth +2.0 |
 | Model's first pass, pick | 6, 7 with no full guard step |
-| Code 5: model, shifted cell | -5.7 mV, +10.9 mV (2.8 standard errors) |
-| Code 6: model, shifted cell | +0.6 mV, +18.8 mV (3.1 standard errors) |
+| Code 0, shifted cell | fails |
+| Code 5: model, shifted cell, static-trip cell | -5.7, +9.4 (2.5 standard errors), +10.9 mV |
+| Code 6: model, shifted cell, static-trip cell | +0.6, +17.2 (2.8 standard errors), +18.8 mV |
 
-The trim decides at this supply, since the model's first pass is code 6. The transistors do not agree with the model within the stated tolerance, however. The shifted cell writes at code 5, one code below the first pass, and its margins lie 17 to 18 mV above the model's at both codes (rows low_agreement_first, low_agreement_below and low_below_fails unmet; low_first_pass and low_first_writes met). The model is the cautious side. Its sigma at 644.4 mV comes from samples in which every device of the column draws its own mismatch, and at that supply the periphery's mismatch moves the write too: three samples did not complete an access at all. The shifted cell carries the cell's own mismatch alone, along sensitivities taken at 1.08 V, and costs the nominal margin 24 to 26 mV at codes 5 and 6, or 1.8 sigma of the samples. The nominal margin at this supply also falls from code 0 (30.6 mV) to code 1 (18.1 mV), while at 1.08 V every code writes better than the one below it. This is the first recorded attempt, and the rows stand in signoff/pending with these figures.
+The trim decides at this supply, since code 0 fails for the shifted cell and the model's first pass is code 6. The transistors do not agree with the model within the stated tolerance, however. The shifted cell writes at code 5, one code below the first pass, and its margins lie 15 to 17 mV above the model's at both codes (rows low_agreement_first, low_agreement_below and low_below_fails unmet; low_first_pass and low_first_writes met). The model is the cautious side.
+
+Three attempts are recorded, and the rows stand in signoff/pending with the figures of the last.
+
+1. The cell shifted along the static trip's sensitivities at 1.08 V (the vmin bench's cell): code 5 at 10.9 mV and code 6 at 18.8 mV, 2.8 and 3.1 standard errors from the model.
+2. The same static sensitivities taken at 644.4 mV instead (a scratch run of the trip deck at that supply): kit sigma 26.4 mV, code 5 at 9.4 mV and code 6 at 17.2 mV.
+3. The sensitivities of the code-0 margin itself at 644.4 mV, as above: kit sigma 9.0 mV, the same margins as attempt 2 to within a bisection step.
+
+The third attempt shows the cause. The far cell's own devices give this margin a sigma of 9.0 mV, while the 30 samples, in which every device of the column draws its own mismatch, give 14.2 mV. The remaining 11.0 mV (in quadrature) comes from devices outside the far cell: the write driver, the mux leg, the other cells on the bit line and the control, whose timing at this supply is close enough to its limit that three samples did not complete an access. A cell shifted by 3 of its own sigma therefore loses about 27 mV, and the model, which takes 3 of the sampled sigma, 42.5 mV. The check would agree only with a model that splits its sigma into the cell's part and the column's, or with a shifted die that carries the column's mismatch too, and both are left open. The nominal margin at this supply also falls from code 0 (30.6 mV) to code 1 (18.1 mV), while at 1.08 V every code writes better than the one below it.
 
 ## Write Vmin
 
