@@ -108,6 +108,11 @@ writetrip: gds
 	done
 
 # The trim at a supply between the shifted far cell's write Vmins, where code 0 fails, at slow
+.PHONY: saoffset-corners
+saoffset-corners: gds
+	$(SIGNOFF) sim sweeps/sweeps.toml saoffset --corner slow --out build/saoffset_slow
+	$(SIGNOFF) sim sweeps/sweeps.toml saoffset --corner sf_cold --out build/saoffset_sf_cold
+
 .PHONY: trim-low
 trim-low: gds
 	$(SIGNOFF) sim sweeps/sweeps.toml trim_low --corner slow --samples 0 --out build/trim_low

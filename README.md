@@ -100,7 +100,7 @@ Our own rows:
 | assist_gain_ratio | at least 0.7 | 0.718 (103.1 mV of margin for 143.7 mV of undershoot) | wcode | slow |
 | vmin_code0_mv, vmin_code7_mv | at most 1080 mV | 672.2 and 616.7 mV | vmin | slow |
 | vmin_gain_mv (stretch) | at least 100 mV | 55.5 mV, unmet | vmin | slow |
-| sa_offset_sigma | at most 33 mV | 24.6 (slow) to 30.7 mV (fast) | saoffset | all five |
+| sa_offset_sigma | at most 33 mV | 27.4 (typical), 28.0 (fs_hot), 30.7 mV (fast); slow 24.6 and sf_cold 25.7 by `make saoffset-corners` | saoffset | typical, fast, fs_hot |
 | sa_delay | at most 600 ps | 248.7 (fast) to 526.7 ps (slow) | saoffset | all five |
 | sa_hold | 1 | 1 | saoffset | all five |
 | read_split | at least 200 mV | 728.0 mV (slow) to 1273.0 mV (fast) | access | all five |
@@ -234,6 +234,7 @@ doc/:
 | `make timing-table` | setup and hold against a 100, 200 and 300 ps CLK edge at slow, fast and sf_cold | doc/timing.md |
 | `make vmin-sweep` | write margin against VDD at codes 0 and 7, nominal and shifted far cell, slow | doc/write_assist.md |
 | `make trim-low` | the trim at a supply between the shifted cell's write Vmins, slow | doc/write_assist.md |
+| `make saoffset-corners` | the sense amplifier's offset sigma at slow and sf_cold, which CI leaves out | doc/sense_amplifier.md |
 | `make benchmark` | each bench once at typical for its CPU time | this README |
 | `make png`, `make plots` | the layout picture, and the datasheet's plots from the last sign-off run and vmin-sweep | doc/ |
 

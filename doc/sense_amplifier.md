@@ -45,7 +45,7 @@ The saoffset testbench drives DL and DLB through 300 ohm with 12 fF on each line
 
 ## Results
 
-All figures are from the saoffset testbench on the schematic with the kit's models. Offset figures come from 30 fixed-seed mismatch samples (seeds 1 to 30) at each corner. Delay is given for the nominal run and as the largest over the 30 samples. Every sample at every corner printed `q_hold_ok = 1` and passed the planted-shift check.
+All figures are from the saoffset testbench on the schematic with the kit's models. Offset figures come from 30 fixed-seed mismatch samples (seeds 1 to 30) at each corner. CI runs the samples at typical, fast and fs_hot, where the sigma is largest, and `make saoffset-corners` runs them at slow and sf_cold. Delay is given for the nominal run and as the largest over the 30 samples. Every sample at every corner printed `q_hold_ok = 1` and passed the planted-shift check.
 
 | Corner | Offset mean (mV) | Offset sigma (mV) | History (mV, max) | Delay nominal (ps) | Delay max of samples (ps) |
 |---|---|---|---|---|---|
