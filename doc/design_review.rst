@@ -422,8 +422,9 @@ which come later. Each of them says so and stands in no row yet.
        same sigma within 1.1%), the write-margin bisections run in windows about their levels,
        and the model takes the timing deck's searches at a coarser resolution than the
        timing bench. The stressed pick is gone, the setup and hold table, the margin against
-       supply and the low-supply trim are make targets, and the README gives the CPU time of
-       every bench (doc/run_time.md).
+       supply and the low-supply trim are make targets, the offset sigma's samples at slow and
+       sf_cold (the two smallest) run by a make target, and the README gives the CPU time of
+       every bench from a clean-clone run held to two cores (doc/run_time.md).
      - the README's CPU budget and the clean-clone CI run
    * - R46
      - A ratio of margin to undershoot code by code lies inside the bisection's steps.
