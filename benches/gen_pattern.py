@@ -123,7 +123,7 @@ def deck(cycles):
         out.append(f"R{pin} {pin.lower()}s {pin.lower()} 200")
     out += ["",
             "* MACRO",
-            "XM clk cen wen a5 a4 a3 a2 a1 a0 d3 d2 d1 d0 t2 t1 t0 q3 q2 q1 q0 vdd 0 sram64x4",
+            "XM clk cen wen a5 a4 a3 a2 a1 a0 d3 d2 d1 d0 t2 t1 t0 0 0 0 0 0 0 q3 q2 q1 q0 vdd 0 sram64x4",
             "CQ0 q0 0 10f", "CQ1 q1 0 10f", "CQ2 q2 0 10f", "CQ3 q3 0 10f",
             "",
             "* START STATE",

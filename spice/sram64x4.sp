@@ -1,6 +1,6 @@
 * Control wires run across the four slices, about 60 um of Metal2 or Metal3 at 0.13 fF/um,
 * so 8 fF each. Latch outputs run about 40 um to the decoders and the control, 5 fF each.
-.subckt sram64x4 CLK CEN WEN A5 A4 A3 A2 A1 A0 D3 D2 D1 D0 TRIM2 TRIM1 TRIM0 Q3 Q2 Q1 Q0 VDD VSS
+.subckt sram64x4 CLK CEN WEN A5 A4 A3 A2 A1 A0 D3 D2 D1 D0 TRIM2 TRIM1 TRIM0 RA REDEN REDCOL3 REDCOL2 REDCOL1 REDCOL0 Q3 Q2 Q1 Q0 VDD VSS
 * INPUT LATCHES
 XLA5 LOPEN LOPENB A5 RA3 VDD VSS inlatch
 XLA4 LOPEN LOPENB A4 RA2 VDD VSS inlatch
