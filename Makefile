@@ -22,6 +22,8 @@ generated:
 	mkdir -p build
 	$(PYTHON) benches/gen_pattern.py build/pattern.sp
 	cmp build/pattern.sp benches/pattern.sp
+	$(PYTHON) benches/gen_repair.py build/repair.sp
+	cmp build/repair.sp benches/repair.sp
 
 # LAYOUT
 gds:
@@ -82,7 +84,7 @@ timing-table: generated gds
 
 # CPU time of each bench at typical, one thread; rsnm and wmargin have only mismatch rows, so they
 # run two samples and their time is for both
-BENCHES := pattern nbl access power leakage decode saoffset hold wcode
+BENCHES := pattern nbl access power leakage decode saoffset hold wcode repair sparenbl leakage_spare
 SAMPLED := rsnm wmargin
 benchmark: generated gds
 	mkdir -p build/benchmark

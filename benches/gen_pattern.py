@@ -14,6 +14,7 @@ PINS = ["CEN", "WEN", "A5", "A4", "A3", "A2", "A1", "A0", "D3", "D2", "D1", "D0"
 EXTRA_WORD = 37       # row 9, way 1
 EXTRA_DATA = [0, 1, 1, 0]   # D0..D3
 WCOL_CELL = "xc_x{row}_{side}"   # cell node inside the extracted write column
+SPARE_CELL = "xm.xar.xsp.xw.xc_x{row}_{side}"   # the spare column's cells, never written with REDEN low
 
 
 def row_data(row):
@@ -94,6 +95,7 @@ def deck(cycles):
            ".include $ROOT/spice/col.sp",
            ".include $ROOT/spice/wcol.sp",
            ".include $ROOT/spice/slice.sp",
+           ".include $ROOT/spice/spare.sp",
            ".include $ROOT/spice/array.sp",
            ".include $ROOT/spice/sram64x4.sp",
            "* reltol 7e-4 reads the same bits and leaves the same cells as 3e-4 at every corner, while 1e-3",
@@ -134,6 +136,11 @@ def deck(cycles):
         stateb = "{vdd}" if first_read[bit] == 1 else "0"
         state = "0" if first_read[bit] == 1 else "{vdd}"
         out.append(f".ic v(xm.xar.xs{bit}.xsa.stateb)={stateb} v(xm.xar.xs{bit}.xsa.state)={state}")
+    out.append(".ic v(xm.xar.xsp.xio.xsa.stateb)={vdd} v(xm.xar.xsp.xio.xsa.state)=0")
+    for row in range(ROWS):
+        q = "{vdd}" if row % 2 else "0"
+        qb = "0" if row % 2 else "{vdd}"
+        out.append(f".ic v({SPARE_CELL.format(row=row, side='q')})={q} v({SPARE_CELL.format(row=row, side='qb')})={qb}")
     for row in range(ROWS):
         for way in range(WAYS):
             for bit in range(BITS):

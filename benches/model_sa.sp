@@ -14,10 +14,10 @@ VFALL fallsource 0 pwl(0 {vdd} {10n - develop_ns * 1n} {vdd} 10n {vdd - split_mv
 
 * SENSE AMPLIFIERS
 * XS1 reads 1 (DL high) and XS0 reads 0, each starting from the opposite value on Q.
-XS1 sae dl1 dlb1 q1 vdd 0 sa
+XS1 sae dl1 dlb1 q1 setb1 resetb1 0 0 vdd 0 sa
 RDL1 high dl1 200
 RDLB1 fallsource dlb1 200
-XS0 sae dl0 dlb0 q0 vdd 0 sa
+XS0 sae dl0 dlb0 q0 setb0 resetb0 0 0 vdd 0 sa
 RDL0 fallsource dl0 200
 RDLB0 high dlb0 200
 CDL1 dl1 0 3f
@@ -28,7 +28,7 @@ CQ1 q1 0 10f
 CQ0 q0 0 10f
 .ic v(xs1.state)=0 v(xs1.stateb)={vdd} v(xs1.qb)={vdd} v(q1)=0
 .ic v(xs0.state)={vdd} v(xs0.stateb)=0 v(xs0.qb)=0 v(q0)={vdd}
-.ic v(xs1.setb)={vdd} v(xs1.resetb)={vdd} v(xs0.setb)={vdd} v(xs0.resetb)={vdd}
+.ic v(setb1)={vdd} v(resetb1)={vdd} v(setb0)={vdd} v(resetb0)={vdd}
 
 .control
 set num_threads=1

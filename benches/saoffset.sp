@@ -34,7 +34,7 @@ XDRIVE2P sae saeb vdd vdd sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u p
 XDRIVE2N sae saeb 0 0 sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u
 
 * SENSE AMPLIFIER AND PIN LOAD
-XSA sae dl dlb q vdd 0 sa
+XSA sae dl dlb q setb resetb 0 0 vdd 0 sa
 CQ q 0 10f
 
 * The latch has two stable states, so the run starts from a chosen one.
@@ -42,7 +42,7 @@ CQ q 0 10f
 
 .control
 set num_threads=1
-save sae q dl dlb xsa.setb xsa.resetb
+save sae q dl dlb setb resetb
 setplot const
 let supply = @vdd[dc]
 let half = supply / 2
@@ -80,8 +80,8 @@ while pass < 3
     reset
     tran 5p 2n
     meas tran qend find v(q) at=1.75n
-    meas tran setmin min v(xsa.setb) from=0.4n to=1.75n
-    meas tran resetmin min v(xsa.resetb) from=0.4n to=1.75n
+    meas tran setmin min v(setb) from=0.4n to=1.75n
+    meas tran resetmin min v(resetb) from=0.4n to=1.75n
     set qtext = "$&qend"
     set settext = "$&setmin"
     set resettext = "$&resetmin"

@@ -11,7 +11,7 @@ XM1 vdd vdd dl dlb sel1 selb1 vdd 0 muxleg
 XM2 vdd vdd dl dlb sel2 selb2 vdd 0 muxleg
 XM3 vdd vdd dl dlb sel3 selb3 vdd 0 muxleg
 XDP preb dl dlb vdd dlpre
-XSA sae dl dlb q vdd 0 sa
+XSA sae dl dlb q setb resetb 0 0 vdd 0 sa
 
 * WIRES AND THE REST OF THE MACRO
 * Data line: 25 um of Metal2 across the four columns to the sense amplifier, 0.13 fF/um, 3 fF.

@@ -441,6 +441,35 @@ which come later. Each of them says so and stands in no row yet.
        at the first pass and the code below.
      - own rows low_first_pass, low_agreement_first, low_agreement_below, low_first_writes,
        low_below_fails (sweeps/sweeps.toml, recorded in doc/write_assist.md)
+   * - R48
+     - A select on Q that follows the latched address gives the wrong bit at the next clock edge.
+     - serious
+     - No select on Q. The spare's sense amplifier fires only on a repaired read, and pass gates
+       on from TAKEB carry its decision to the repaired slice, whose sense amplifier has two
+       override NMOS on SETB and RESETB. Between reads every steering line is low.
+     - repair bench on a reduced deck, reads sampled at the next rising edge, Q held through
+       write and idle cycles (repair_reads, repair_q_hold, repair_off_misses)
+   * - R49
+     - The spare's driver and bank fire on every write that is not repaired, and its NBL passes
+       300 mV at fast.
+     - serious
+     - redmatch gates CSEN, WE, BOOST and SAE with the match, so the spare's leg, driver, clamp,
+       bank and sense amplifier stay idle unless the access is repaired.
+     - spare_nbl_off, spare_dlb_off, spare_nbl_depth, spare_dlb_depth, spare_idle_flips
+       (sparenbl bench, fast, -40 and 125 C)
+   * - R51
+     - The planned rows cost about 280 CPU minutes against 200.
+     - serious
+     - The repair bench runs on a reduced deck (one slice, the spare, the control, the decoders
+       and the latches, 16 cycles) at reltol 7e-4. The whole-macro runs with the repair on and
+       the per-bench budget are not done yet.
+     - the README's CPU figures of the new benches
+   * - R54
+     - A spare I/O drawn as a slice's on the shared straps would undo R49.
+     - serious
+     - On the schematic the spare's gated controls are nets of their own from redmatch, and
+       spareio holds its three idle legs. The drawing comes later.
+     - not yet (the datapath's LVS)
    * - R59
      - The boost is timed by gates, so at low supply it came after the flip or hardly at all.
      - serious

@@ -1,4 +1,4 @@
-.subckt sa SAE DL DLB Q VDD VSS
+.subckt sa SAE DL DLB Q SETB RESETB FORCE1 FORCE0 VDD VSS
 
 * STRONGARM LATCH
 MTAIL tail SAE VSS VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ a 4 um tail was no faster at ss, cold and kicks back harder
@@ -30,4 +30,10 @@ MDRIVEP qb state VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps
 MDRIVEN qb state VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ half the PMOS width for equal edges
 MOUTP Q qb VDD VDD sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ drives the pin load near 10 fF
 MOUTN Q qb VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ half the PMOS width for equal edges
+
+* SPARE OVERRIDE
+* On a repaired read the spare column's StrongARM pulls SETB or RESETB low through these, after
+* this StrongARM has resolved, and flips it against its 1 um PMOS; that takes 0.7 um at sf, -40 C.
+MF1 SETB FORCE1 VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ about 1.5 times the width that flips it
+MF0 RESETB FORCE0 VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ matched to MF1
 .ends sa

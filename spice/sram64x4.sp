@@ -1,5 +1,7 @@
 * Control wires run across the four slices, about 60 um of Metal2 or Metal3 at 0.13 fF/um,
 * so 8 fF each. Latch outputs run about 40 um to the decoders and the control, 5 fF each.
+* The spare's gated controls and data run about 75 um from the control strip to the spare I/O
+* beside slice 3, 10 fF each, and PREB reaches 17 um past slice 3, 2 fF more.
 .subckt sram64x4 CLK CEN WEN A5 A4 A3 A2 A1 A0 D3 D2 D1 D0 TRIM2 TRIM1 TRIM0 RA REDEN REDCOL3 REDCOL2 REDCOL1 REDCOL0 Q3 Q2 Q1 Q0 VDD VSS
 * INPUT LATCHES
 XLA5 LOPEN LOPENB A5 RA3 VDD VSS inlatch
@@ -19,10 +21,13 @@ XLC LOPEN LOPENB CEN CENL VDD VSS inlatch
 XCT CLK CENL WENL PREB WLEN CSEN WE BOOST SAE LOPEN LOPENB VDD VSS ctrl
 XRD RA3 RA2 RA1 RA0 WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD VSS rowdec
 XCD CA1 CA0 CSEN SEL0 SEL1 SEL2 SEL3 SELB0 SELB1 SELB2 SELB3 VDD VSS coldec
+XRM REDEN REDCOL3 REDCOL2 REDCOL1 REDCOL0 CA1 CA0 CSEN WE BOOST SAE DI3 DI2 DI1 DI0 SPSEL SPSELB SPWE SPBOOST SPSAE SPD
++ TAKEB3 TAKEB2 TAKEB1 TAKEB0 VDD VSS redmatch
 
 * ARRAY
 XAR WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PREB SEL0 SEL1 SEL2 SEL3 SELB0 SELB1 SELB2 SELB3
-+ DI0 DI1 DI2 DI3 WE BOOST TRIM0 TRIM1 TRIM2 SAE Q0 Q1 Q2 Q3 VDD VSS array
++ DI0 DI1 DI2 DI3 WE BOOST TRIM0 TRIM1 TRIM2 SAE Q0 Q1 Q2 Q3 SPSEL SPSELB SPD SPWE SPBOOST SPSAE TAKEB3 TAKEB2 TAKEB1 TAKEB0
++ VDD VSS array
 
 * CONTROL WIRES
 CPREB PREB VSS 8f
@@ -39,6 +44,15 @@ CSELB0 SELB0 VSS 8f
 CSELB1 SELB1 VSS 8f
 CSELB2 SELB2 VSS 8f
 CSELB3 SELB3 VSS 8f
+
+* SPARE WIRES
+CSPSEL SPSEL VSS 10f
+CSPSELB SPSELB VSS 10f
+CSPWE SPWE VSS 10f
+CSPBOOST SPBOOST VSS 10f
+CSPSAE SPSAE VSS 10f
+CSPD SPD VSS 10f
+CPREBS PREB VSS 2f
 
 * LATCH OUTPUTS
 CRA3 RA3 VSS 5f

@@ -40,6 +40,11 @@ bit-line load of the twelve undrawn columns. wcol (colcore, wdrv and boost) hold
 load, since it is drawn and extracted, and every slice uses the same extracted wcol. The slice
 level, one data bit, is added to the plan's assemblies.
 
+A spare column can replace any one of the sixteen columns (doc/modes.md). It is another drawn
+write column on the same word lines, with its own I/O (spareio: three idle mux legs, data-line
+precharge and sense amplifier) and the match logic (redmatch) beside the column decoder. With
+REDEN low it stays idle and the macro works as before.
+
 ## Layout
 
 `make gds` runs layout/wcol.py, which writes build/gds/wcol.gds from one klayout.db module a
@@ -121,6 +126,32 @@ Our own rows:
 | leakage_mismatch (stretch) | at most 2 uA, each of 10 samples | 1.632 to 1.763 uA | leakage | fast |
 | lub_violations, lub_worst | 0 areas, at most 20 um | 0, 15.05 um | lub (rules/lub.py) | geometry |
 | wide_space_violations, wide_space_margin | 0 gaps, at least 0 um | 0, 0.16 um | widespace (rules/widespace.py) | geometry |
+
+Own rows of the spare column, from `signoff sim` of each bench at the corners of its rows on
+this revision (not yet from a whole `signoff run`), with the write column and the spare's column
+extracted and the rest on the schematic:
+
+| Row | Limit | Figure | Bench | Corners |
+|---|---|---|---|---|
+| repair_off_misses | at least 1 read | 1: the stuck cell reads 1 for a written 0 with REDEN low | repair | typical, slow |
+| repair_reads | at least 7 reads | 7 | repair | typical, slow |
+| repair_q_hold | 0 changes | 0 | repair | typical, slow |
+| repair_clk_q | at most 5 ns | 3.331 ns (2.342 ns at typical) | repair | slow |
+| spare_nbl_off, spare_dlb_off | at most 300 mV | 0.19 and 0 mV (-40 C), 0.16 and 0 mV (125 C) | sparenbl | fast |
+| spare_nbl_depth, spare_dlb_depth | at most 300 mV | 277.0 and 250.8 mV (-40 C), 272.4 and 241.8 mV (125 C) | sparenbl | fast |
+| spare_idle_flips | 0 cells | 0 | sparenbl | fast |
+| spare_undershoot_far | at least 120 mV | 142.8 mV | sparenbl | slow |
+| leakage_spare (stretch) | at most 2 uA | 1.609 uA | leakage_spare | fast |
+| leakage_spare_mismatch (stretch) | at most 2 uA, each of 10 samples | 1.748 to 1.871 uA | leakage_spare | fast |
+
+The override devices that the spare added to every sense amplifier move some figures of the
+table above, which come from the last sign-off run before the spare. With the spare in, sa_delay
+at slow is 534.4 ps (526.7 before), sa_offset_sigma at slow 24.9 mV (24.6), read_access at slow
+1.533 and 1.989 ns (1.531 and 1.982), read_split at slow 728.1 mV (728.0) and the model's
+model_access at typical 0.006% (0.004%), each from a `signoff sim` of that bench at that corner.
+The pattern at typical still reads 128 of 128 bits with no disturbed cell, and power at typical
+is 93.5 uW (90.2). The locked leakage row
+still measures the 16 by 16 array of its own bench, and leakage_spare adds the spare's column.
 
 Rows of sweeps/sweeps.toml, run by `make trim-low` at slow and not in CI (doc/write_assist.md,
 Trim at a low supply):
@@ -211,6 +242,8 @@ CLK to Q (2.650 ns at slow) for the datasheet.
 | A[5:0] | input | A[5:2] row, A[1:0] word within the row |
 | D[3:0] | input | write data |
 | TRIM[2:0] | input | boost code, static; 0 is no assist |
+| REDEN | input | 1 enables the spare column; static |
+| REDCOL[3:0] | input | the replaced column, REDCOL[3:2] the data bit and REDCOL[1:0] the way; static |
 | Q[3:0] | output | read data, held until the next read |
 | VDD, VSS | supply | one supply for array and periphery |
 
@@ -252,6 +285,7 @@ signoff/pending, which is the one list of what is not met or not built yet.
 - doc/sense_amplifier.md: the sense amplifier and its offset.
 - doc/write_assist.md: the boost bank, the undershoot, the gain of the assist, the production trim code, the trim at a low supply and the write Vmin.
 - doc/read_path.md: access time, split at SAE, power and the decode check.
+- doc/modes.md: the spare column.
 - doc/design_review.rst: the review findings and what covers each.
 - doc/layout.md: the drawn write column, its extraction and the own rule scripts.
 - doc/crossings.md: the crossings run and its figures.

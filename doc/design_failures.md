@@ -204,3 +204,33 @@ simulation of the schematic unless it says otherwise.
 - Fix: the NAND3 has 0.9 um NMOS. The bit line now reaches -144, -119, -103 and -85 mV at 1.08,
   0.9, 0.8 and 0.7 V. Faster PMOS in the same gate (0.6 um) closed the clamp 145 ps sooner but
   cut the gain ratio from 0.72 to 0.67 (seven-step bisections), so they stay at 0.3 um.
+
+## Spare override on the latch node slowed every read
+
+- Seen: with the spare's two override NMOS (1 um) on the output latch's STATE and STATEB, the
+  sense amplifier's SAE to Q delay at slow rose from 526.7 to 568.5 ps with the repair off
+  (saoffset bench, nominal). 0.3 um there still cost 13 ps.
+- Cause: the latch nodes are pulled up by 0.3 um PMOS, so every femtofarad of added junction
+  shows in the delay.
+- Fix: the override NMOS pull SETB or RESETB low instead, the StrongARM's outputs, which 1 um
+  devices drive. With 1 um the delay at slow is 534.4 ps, and 0.6 um would cost 4.4 ps.
+
+## Override too weak at sf
+
+- Seen: in a scratch deck of one sense amplifier whose StrongARM resolves to 1 with a 0.7 V
+  split while FORCE0 rises 0.3 ns after SAE, a 0.6 um override left Q at 1 at sf, 1.08 V,
+  -40 C (RESETB reached only 0.67 V). 0.7 um and wider flipped it, at 1.32 V too.
+- Cause: the slice's own StrongARM fires on a repaired read, and its resolved 1 um PMOS holds
+  the node that the override must pull down. sf has the weakest NMOS against the strongest PMOS.
+- Fix: 1 um, about 1.5 times the width that flips it at sf, -40 C.
+
+## Repaired read 0.8 ns slower than a plain read
+
+- Seen: CLK to Q at slow was 3.46 ns on a repaired read of the stuck far cell against 2.65 ns
+  on a plain read (repair bench, reltol 1e-4). SPSAE came 320 ps after SAE, and SETB of the spare
+  reached the slice through two inverters and a NOR (340 ps).
+- Cause: a minimum NAND and inverter drove the spare's sense amplifier and 75 um of track, and
+  the NOR's stacked PMOS drove the steering line.
+- Fix: a static pass gate for each slice, on from TAKEB, takes SET or RESET from one inverter to
+  the steering line, and the SPSAE gate is a 1.2 um NAND into a 1.2/2.4 um inverter. CLK to Q
+  on the repaired read is 3.27 ns at slow at reltol 1e-4, and 3.33 ns at the bench's 7e-4.
