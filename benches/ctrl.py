@@ -23,6 +23,18 @@ CASES = [
 ]
 RESET_CASE = "first_pass_3"
 
+# The modes' cases: name, parameter file, RA, REDEN, REDCOL as (bit, way), expected first pass
+# (None: no code passes), the column (bit, way) that fails its read-back at the last code tried
+# (None: it reads back clean), die
+MODE_CASES = [
+    ("repair_no_defect", "first_pass_2", 0, 1, (2, 1), 2, None, "weaker cell, no defect, repair on"),
+    ("defect_repaired", "defect_column", 0, 1, (2, 1), 2, None, "the same die with bit 2, way 1 stuck at 0, repaired"),
+    ("defect_unrepaired", "defect_column", 0, 0, (0, 0), None, (2, 1), "the same defect, repair off"),
+    ("defect_other_column", "defect_column", 0, 1, (2, 2), None, (2, 1), "the same defect, another column repaired"),
+    ("underdrive_low", "underdrive", 0, 0, (0, 0), 0, None, "strong cell with its RA-high figures, RA low"),
+    ("underdrive_high", "underdrive", 1, 0, (0, 0), 2, None, "the same die with RA high, code 0 fails"),
+]
+
 CHECKS = re.compile(r"^checks passed (\d+) failed (\d+)\s*$", re.M)
 RESET = re.compile(r"^reset checks (\d+) unknown outputs (\d+)\s*$", re.M)
 
@@ -68,6 +80,22 @@ def compile_bench(work, top, guard=None):
     return output
 
 
+def pin_args(ra, reden, redcol):
+    bit, way = redcol
+    if ra not in (0, 1) or reden not in (0, 1) or not (0 <= bit <= 3 and 0 <= way <= 3):
+        raise ValueError(f"pins out of range: RA {ra}, REDEN {reden}, REDCOL {redcol}")
+    return [f"+ra={ra}", f"+reden={reden}", f"+redcol={bit * 4 + way}"]
+
+
+def column_arg(column):
+    if column is None:
+        return "+column=-1"
+    bit, way = column
+    if not (0 <= bit <= 3 and 0 <= way <= 3):
+        raise ValueError(f"column out of range: {column}")
+    return f"+column={bit * 4 + way}"
+
+
 def params_of(name):
     path = f"{CASES_DIR}/{name}.params"
     if not (ROOT / path).is_file():
@@ -88,7 +116,8 @@ def main():
     for name, params, guard, scenario, first_pass, cell in CASES:
         expected = -1 if first_pass is None else first_pass
         output = run(["vvp", "-n", str(benches[guard]), f"+sram64x4_params={params_of(params)}",
-                      f"+case={name}", f"+scenario={scenario}", f"+first_pass={expected}"],
+                      f"+case={name}", f"+scenario={scenario}", f"+first_pass={expected}",
+                      *pin_args(0, 0, (0, 0))],
                      work / f"{name}.log")
         case_passed, case_failed = parse_checks(output)
         passed += case_passed
@@ -111,9 +140,28 @@ def main():
         if " FAIL " in line or line.startswith("unknown output"):
             print("  " + line)
 
+    # MODES
+    mode_passed = mode_failed = 0
+    for name, params, ra, reden, redcol, first_pass, column, die in MODE_CASES:
+        expected = -1 if first_pass is None else first_pass
+        output = run(["vvp", "-n", str(benches[GUARD]), f"+sram64x4_params={params_of(params)}",
+                      f"+case={name}", "+scenario=plain", f"+first_pass={expected}",
+                      *pin_args(ra, reden, redcol), column_arg(column)],
+                     work / f"{name}.log")
+        case_passed, case_failed = parse_checks(output)
+        mode_passed += case_passed
+        mode_failed += case_failed
+        print(f"case {name} ({die}, {params}.params, RA {ra}, REDEN {reden}, REDCOL bit {redcol[0]} way {redcol[1]}): "
+              f"{case_passed} checks passed, {case_failed} failed")
+        for line in output.splitlines():
+            if " FAIL " in line or line.startswith("monitor:"):
+                print("  " + line)
+
     print(f"reset_unknown_outputs = {unknown}")
     print(f"failed_checks = {failed}")
     print(f"passed_checks = {passed}")
+    print(f"mode_failed_checks = {mode_failed}")
+    print(f"mode_passed_checks = {mode_passed}")
 
 
 if __name__ == "__main__":

@@ -19,12 +19,21 @@ TIMING_KEYS = ("setup_cen_ns", "hold_cen_ns", "setup_wen_ns", "hold_wen_ns", "se
                "setup_d_ns", "hold_d_ns", "min_high_ns", "min_low_ns", "min_cycle_ns")
 PARAMETER_KEYS = ("vdd_v", "clk_wlen_ns", "wlen_sae_ns", "wlen_wl_ns", "sae_q_ns", "split_mv", "split_min_mv",
                   "leak_cell_na") + TIMING_KEYS
+UNDERDRIVE_KEYS = ("wl_sae_ra_ns", "sae_q_ra_ns", "split_ra_mv")
 OFFSET_ROW = "sa_offset_sigma"
 SPLIT_SIGMAS = 6
 FAR_WORD = 60                         # row 15, way 0
 NEAR_WORD = 56                        # row 14, way 0
 WORDS = 64
 SIMULATORS = 2                        # ngspice runs at once
+UNDERDRIVE = {"ra": 1}                # deck parameter of the word-line underdrive, RA high
+WRITE_DECK = BENCHES / "trim_write.sp"
+WRITE_CORNERS = ("slow",)             # corners whose parameter file gets the write margins with RA high
+CODES = range(8)
+# With RA high the far cell's margins sit lower, so the search window of the trim bench (0.12 to
+# 0.52 V) moves down by 0.2 V and keeps its 3.125 mV steps.
+UNDERDRIVE_WINDOW = (-0.08, 0.32)
+MARGIN_STEPS = 7
 # The model's timing windows come from the timing deck at the benches' 100 ps CLK edge, holds too,
 # and in fewer runs: 10 ps for setup and hold (the timing bench 5 ps), 60 ps for the phases and
 # 0.375 ns for the cycle (15 ps and 94 ps). At the 300 ps edge of the hold rows, three runs a bound
@@ -96,9 +105,37 @@ def expand(lines, defined, root):
         yield from expand(text.splitlines(), defined, root)
 
 
-def compose(deck_text, header, netlist_text, netlist, parameters=None, root=ROOT, settings=None):
+def override(lines, overrides):
+    """Lines with each named parameter's own top-level .param definition set to the given value.
+    ngspice takes the last of two definitions, so a value is never added ahead of the deck's own;
+    a deck that defines the name anywhere but exactly once fails."""
+    if not overrides:
+        return lines
+    patterns = {name: re.compile(rf"(?<![\w.]){re.escape(name)}\s*=\s*(\{{[^}}]*\}}|[^\s{{}}]+)", re.IGNORECASE)
+                for name in overrides}
+    found = dict.fromkeys(overrides, 0)
+    out, depth = [], 0
+    for line in lines:
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if keyword == ".subckt":
+            depth += 1
+        elif keyword == ".ends":
+            depth -= 1
+        elif keyword == ".param" and depth == 0:
+            for name, pattern in patterns.items():
+                line, count = pattern.subn(f"{name}={overrides[name]:.6g}", line)
+                found[name] += count
+        out.append(line)
+    wrong = [f"{name} ({count} definitions)" for name, count in found.items() if count != 1]
+    if wrong:
+        raise BenchError("the deck does not define exactly once: " + ", ".join(wrong))
+    return out
+
+
+def compose(deck_text, header, netlist_text, netlist, parameters=None, root=ROOT, settings=None, overrides=None):
     """A deck on the corner header and the cells; settings become .control variables at the
-    deck's '* BENCH SETTINGS' line."""
+    deck's '* BENCH SETTINGS' line, and overrides replace the values of the deck's own parameters."""
     lines = deck_text.splitlines()
     if not lines:
         raise BenchError("empty deck")
@@ -106,7 +143,7 @@ def compose(deck_text, header, netlist_text, netlist, parameters=None, root=ROOT
     for name, value in (parameters or {}).items():
         out.append(f".param {name}={value:.6g}")
     marked = False
-    for line in expand(lines[1:], subcircuits(netlist_text), root):
+    for line in override(list(expand(lines[1:], subcircuits(netlist_text), root)), overrides):
         out.append(line)
         if settings is not None and line.strip() == "* BENCH SETTINGS":
             out.extend(f"set {name} = {value}" for name, value in settings.items())
@@ -123,7 +160,7 @@ class Runner:
         self.netlist = Path(netlist)
         self.netlist_text = self.netlist.read_text()
 
-    def ngspice(self, name, deck, names, parameters=None, settings=None, header=None):
+    def ngspice(self, name, deck, names, parameters=None, settings=None, header=None, overrides=None):
         if not Path(deck).is_file():
             raise BenchError(f"{name}: deck {deck} is missing")
         folder = self.directory / name
@@ -132,7 +169,7 @@ class Runner:
             (folder / "header.spice").write_text(header)
         run = folder / "run.sp"
         run.write_text(compose(Path(deck).read_text(), folder / "header.spice" if header is not None else self.header,
-                               self.netlist_text, self.netlist, parameters, settings=settings))
+                               self.netlist_text, self.netlist, parameters, settings=settings, overrides=overrides))
         with open(folder / "run.log", "w") as log:
             result = subprocess.run(["ngspice", "-b", str(run)], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
         text = (folder / "run.log").read_text()
@@ -156,11 +193,15 @@ def split_floor_mv(configuration=CONFIGURATION):
 
 def parameter_text(values, corner):
     missing = [key for key in PARAMETER_KEYS if key not in values]
+    keys = PARAMETER_KEYS
+    if any(key in values for key in UNDERDRIVE_KEYS):
+        missing += [key for key in UNDERDRIVE_KEYS if key not in values]
+        keys += UNDERDRIVE_KEYS
     if missing:
         raise BenchError("no value for " + ", ".join(missing))
     lines = [f"# {corner}: block runs of the model bench",
              f"# split_min_mv is {SPLIT_SIGMAS} times the offset-sigma bound of the {OFFSET_ROW} row"]
-    for key in PARAMETER_KEYS:
+    for key in keys:
         value = values[key]
         if not math.isfinite(value):
             raise BenchError(f"{key} is not finite")
@@ -181,6 +222,23 @@ def block_parameters(control, decoder, sense, access, cell, timing, split_min_mv
     }
     values.update({key: timing[key] for key in TIMING_KEYS})
     return values
+
+
+def underdrive_parameters(access, sense):
+    """The read figures with RA high: the word line to SAE and the split of the read path's run,
+    and the sense amplifier's slower edge at that split."""
+    return {
+        "wl_sae_ra_ns": access["sae_ns"],
+        "sae_q_ra_ns": max(sense["sae_q_one_ns"], sense["sae_q_zero_ns"]),
+        "split_ra_mv": access["split_mv"],
+    }
+
+
+def margin_text(margins, vdd):
+    """write_margin_ra_mv lines, one a code."""
+    if len(margins) != len(CODES):
+        raise BenchError(f"{len(margins)} write margins with RA high, expected {len(CODES)}")
+    return "".join(f"write_margin_ra_mv {vdd:g} {code} {margin:.4g}\n" for code, margin in zip(CODES, margins))
 
 
 def error_pct(model, reference):
@@ -221,8 +279,8 @@ def model_figures(text, far_value):
     return read_ns, values["leak_ua"]
 
 
-def model_read(directory, parameters, vdd):
-    folder = Path(directory) / "icarus"
+def model_read(directory, parameters, vdd, underdrive=False):
+    folder = Path(directory) / ("icarus_ra" if underdrive else "icarus")
     folder.mkdir(parents=True, exist_ok=True)
     simulation = folder / "access_top.vvp"
     built = subprocess.run(["iverilog", "-g2012", "-o", str(simulation), str(MODEL), str(ACCESS_TOP)],
@@ -234,7 +292,7 @@ def model_read(directory, parameters, vdd):
         preload = folder / f"preload_{far_value}.txt"
         preload.write_text(preload_text(far_value))
         result = subprocess.run(["vvp", "-n", str(simulation), f"+sram64x4_params={parameters}",
-                                 f"+sram64x4_preload={preload}", f"+vdd={vdd:.6g}"],
+                                 f"+sram64x4_preload={preload}", f"+vdd={vdd:.6g}", f"+ra={int(underdrive)}"],
                                 cwd=folder, capture_output=True, text=True)
         (folder / f"read_{far_value}.log").write_text(result.stdout + result.stderr)
         if result.returncode != 0:
@@ -248,9 +306,10 @@ def model_read(directory, parameters, vdd):
 
 
 # BENCH
-def characterise(runner, timing_deck):
+def characterise(runner, timing_deck, underdrive=False):
     """Every model parameter but the write keys, from block runs at the runner's corner, and the
-    transistor read of the access bench."""
+    transistor read of the access bench; with underdrive, the read figures with RA high as well,
+    and the access bench's read_ra_ns and split_ra_mv."""
     if not Path(timing_deck).is_file():
         raise BenchError(f"timing deck {timing_deck} is missing")
     split_min_mv = split_floor_mv()
@@ -265,28 +324,67 @@ def characterise(runner, timing_deck):
             cell_run = pool.submit(runner.ngspice, "cell", BENCHES / "model_cell.sp",
                                    ("leak_one_na", "leak_zero_na"))
             timing_run = pool.submit(runner.ngspice, "timing", timing_deck, TIMING_KEYS, settings=TIMING_SETTINGS)
+            if underdrive:
+                access_ra_run = pool.submit(runner.ngspice, "access_ra", BENCHES / "access.sp",
+                                            ("read_ns", "split_mv", "sae_ns"), overrides=UNDERDRIVE)
             decoder = decoder_run.result()
             access = access_run.result()
             sense_run = pool.submit(runner.ngspice, "sa", BENCHES / "model_sa.sp", ("sae_q_one_ns", "sae_q_zero_ns"),
                                     {"sae_edge_ns": control["sae_edge_ns"],
                                      "develop_ns": control["wlen_sae_ns"] - decoder["wlen_wl_ns"],
                                      "split_mv": access["split_mv"]})
+            if underdrive:
+                access_ra = access_ra_run.result()
+                sense_ra_run = pool.submit(runner.ngspice, "sa_ra", BENCHES / "model_sa.sp",
+                                           ("sae_q_one_ns", "sae_q_zero_ns"),
+                                           {"sae_edge_ns": control["sae_edge_ns"], "develop_ns": access_ra["sae_ns"],
+                                            "split_mv": access_ra["split_mv"]})
             cell = cell_run.result()
             timing = timing_run.result()
             sense = sense_run.result()
+            values = block_parameters(control, decoder, sense, access, cell, timing, split_min_mv)
+            if underdrive:
+                values.update(underdrive_parameters(access_ra, sense_ra_run.result()))
+                access = dict(access, read_ra_ns=access_ra["read_ns"], split_ra_mv=access_ra["split_mv"])
         except BaseException:
             pool.shutdown(cancel_futures=True)
             raise
-    return block_parameters(control, decoder, sense, access, cell, timing, split_min_mv), access
+    return values, access
+
+
+def flip_level(runner, name, code, window, steps, header=None, overrides=None):
+    """Highest write reference in mV that still writes the far cell at one code, from the trim
+    bench's write deck."""
+    settings = {"code": code, "low": window[0], "high": window[1], "steps": steps}
+    return runner.ngspice(name, WRITE_DECK, ("flip_level_mv",), settings=settings, header=header,
+                          overrides=overrides)["flip_level_mv"]
+
+
+def underdrive_margins(runner, pool):
+    """Nominal write margin of every code with RA high."""
+    return list(pool.map(lambda code: flip_level(runner, f"code_ra_{code}", code, UNDERDRIVE_WINDOW, MARGIN_STEPS,
+                                                 overrides=UNDERDRIVE), CODES))
 
 
 def bench(directory, header, netlist, corner, timing_deck):
     runner = Runner(directory, header, netlist)
-    values, access = characterise(runner, timing_deck)
-    leakage = runner.ngspice("leakage", BENCHES / "leakage.sp", ("array_ua",))
+    values, access = characterise(runner, timing_deck, underdrive=True)
+    with ThreadPoolExecutor(SIMULATORS) as pool:
+        try:
+            leakage_run = pool.submit(runner.ngspice, "leakage", BENCHES / "leakage.sp", ("array_ua",))
+            margins = underdrive_margins(runner, pool) if corner in WRITE_CORNERS else None
+            leakage = leakage_run.result()
+        except BaseException:
+            pool.shutdown(cancel_futures=True)
+            raise
     parameters = Path(directory) / "sram64x4.params"
-    parameters.write_text(parameter_text(values, corner))
+    text = parameter_text(values, corner)
+    if margins is not None:
+        text += "# nominal write margins by code with RA high, trim bench's write deck\n"
+        text += margin_text(margins, values["vdd_v"])
+    parameters.write_text(text)
     model_read_ns, model_leakage_ua = model_read(directory, parameters, values["vdd_v"])
+    model_read_ra_ns, _ = model_read(directory, parameters, values["vdd_v"], underdrive=True)
 
     results = {key: values[key] for key in PARAMETER_KEYS if key != "vdd_v"}
     results.update({
@@ -297,6 +395,14 @@ def bench(directory, header, netlist, corner, timing_deck):
         "leakage_bench_ua": leakage["array_ua"],
         "leakage_error_pct": error_pct(model_leakage_ua, leakage["array_ua"]),
     })
+    results.update({key: values[key] for key in UNDERDRIVE_KEYS})
+    results.update({
+        "model_read_ra_ns": model_read_ra_ns,
+        "transistor_read_ra_ns": access["read_ra_ns"],
+        "access_ra_error_pct": error_pct(model_read_ra_ns, access["read_ra_ns"]),
+    })
+    if margins is not None:
+        results.update({f"write_margin_ra_mv_{code}": margin for code, margin in zip(CODES, margins)})
     return results
 
 

@@ -7,10 +7,10 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from model import BenchError, Runner, characterise, figures, parameter_text
+from model import (UNDERDRIVE, UNDERDRIVE_WINDOW, BenchError, Runner, characterise, figures, flip_level,
+                   margin_text, parameter_text)
 
 ROOT = Path(__file__).resolve().parent.parent
-DECK = ROOT / "benches" / "trim_write.sp"
 CODES = range(8)
 SAMPLES = 30                 # the wmargin bench's seeds, 1 to 30
 WORKERS = 4                  # ngspice runs at once, one thread each
@@ -76,11 +76,23 @@ def write_text(margins, spread, vdd, vref):
     return "\n".join(lines) + "\n"
 
 
+def underdrive_text(margins, spread, vdd):
+    """The write keys with RA high; the write reference is shared with RA low."""
+    return f"# the same with RA high\nwrite_sigma_ra_mv {spread:.4g}\n" + margin_text(margins, vdd)
+
+
+def sample_window(margin_mv):
+    """Window of a sample's search about the nominal flip level of the sigma code."""
+    centre = margin_mv / 1000
+    return round(centre - SAMPLE_HALF_WINDOW, 6), round(centre + SAMPLE_HALF_WINDOW, 6)
+
+
 PICK = ("picked_code", "first_pass", "no_guard", "no_pass")
 
 
-def pick(folder, parameters, guard, options=(), plusargs=()):
-    """The controller's pick on the model in Icarus; options go to iverilog, plusargs to vvp."""
+def pick(folder, parameters, guard, options=(), plusargs=(), underdrive=False):
+    """The controller's pick on the model in Icarus, with RA high or low; options go to iverilog,
+    plusargs to vvp."""
     folder.mkdir(parents=True, exist_ok=True)
     simulation = folder / "trim_top.vvp"
     sources = [ROOT / "rtl" / "trimctl.sv", ROOT / "model" / "sram64x4_model.sv", ROOT / "benches" / "trim_top.sv"]
@@ -90,7 +102,8 @@ def pick(folder, parameters, guard, options=(), plusargs=()):
     (folder / "compile.log").write_text(built.stdout + built.stderr)
     if built.returncode != 0:
         raise BenchError(f"iverilog failed in {folder}")
-    result = subprocess.run(["vvp", "-n", str(simulation), f"+sram64x4_params={parameters}", *plusargs],
+    result = subprocess.run(["vvp", "-n", str(simulation), f"+sram64x4_params={parameters}",
+                             f"+ra={int(underdrive)}", *plusargs],
                             cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / "run.log").write_text(log)
@@ -114,30 +127,33 @@ def main():
     pool = ThreadPoolExecutor(WORKERS)
 
     # NOMINAL FLIP LEVEL OF EVERY CODE
-    def nominal(code):
-        settings = {"code": code, "low": NOMINAL_WINDOW[0], "high": NOMINAL_WINDOW[1],
-                    "steps": NOMINAL_STEPS}
-        return runner.ngspice(f"code_{code}", DECK, ("flip_level_mv",), settings=settings)["flip_level_mv"]
-    margins = list(pool.map(nominal, CODES))
+    nominal = pool.map(lambda code: flip_level(runner, f"code_{code}", code, NOMINAL_WINDOW, NOMINAL_STEPS), CODES)
+    nominal_ra = pool.map(lambda code: flip_level(runner, f"code_ra_{code}", code, UNDERDRIVE_WINDOW, NOMINAL_STEPS,
+                                                  overrides=UNDERDRIVE), CODES)
+    margins = list(nominal)
+    margins_ra = list(nominal_ra)
 
     # MISMATCH
-    centre = margins[SIGMA_CODE] / 1000
-
-    def sample(seed):
-        settings = {"code": SIGMA_CODE, "low": round(centre - SAMPLE_HALF_WINDOW, 6),
-                    "high": round(centre + SAMPLE_HALF_WINDOW, 6), "steps": SAMPLE_STEPS}
-        return runner.ngspice(f"sample_{seed}", DECK, ("flip_level_mv",), settings=settings,
-                              header=mismatch_header(header, seed))["flip_level_mv"]
-    sampled = pool.map(sample, range(1, SAMPLES + 1))
-    values, _ = characterise(runner, ROOT / "benches" / "timing.sp")
+    def sample(seed, underdrive):
+        name, level, overrides = ("sample_ra", margins_ra, UNDERDRIVE) if underdrive else ("sample", margins, None)
+        return flip_level(runner, f"{name}_{seed}", SIGMA_CODE, sample_window(level[SIGMA_CODE]), SAMPLE_STEPS,
+                          header=mismatch_header(header, seed), overrides=overrides)
+    sampled = pool.map(lambda seed: sample(seed, False), range(1, SAMPLES + 1))
+    sampled_ra = pool.map(lambda seed: sample(seed, True), range(1, SAMPLES + 1))
+    values, _ = characterise(runner, ROOT / "benches" / "timing.sp", underdrive=True)
     levels = list(sampled)
+    levels_ra = list(sampled_ra)
     spread = sigma(levels)
+    spread_ra = sigma(levels_ra)
     guard = guard_step(margins)
 
     # PICK ON THE MODEL
+    # One parameter file holds both modes, and the controller runs once in each.
     parameters = work / "production.params"
-    parameters.write_text(parameter_text(values, corner) + write_text(margins, spread, vdd, 0.0))
+    parameters.write_text(parameter_text(values, corner) + write_text(margins, spread, vdd, 0.0)
+                          + underdrive_text(margins_ra, spread_ra, vdd))
     picked = pick(work / "icarus_production", parameters, guard)
+    picked_ra = pick(work / "icarus_production_ra", parameters, guard, underdrive=True)
     pool.shutdown()
 
     production = picked["picked_code"]
@@ -152,6 +168,20 @@ def main():
     print(f"code_offset = {abs(production - production_code(ROOT / 'benches' / 'trim_code.inc'))}")
     print(f"pick_margin_mv = {margins[production] - 3 * spread:.2f}")
 
+    # WITH RA HIGH
+    # The controller's guard is one figure for both modes, so the pick with RA high adds the guard
+    # found with RA low; guard_codes_ra is what the margins with RA high alone would ask.
+    production_ra = picked_ra["picked_code"]
+    for code, margin in enumerate(margins_ra):
+        print(f"margin_ra_mv_{code} = {margin:.2f}")
+    print(f"margin_step_ra_mv = {min(b - a for a, b in zip(margins_ra, margins_ra[1:])):.2f}")
+    print(f"sigma_ra_mv = {spread_ra:.2f}")
+    print(f"sigma_mean_ra_mv = {statistics.mean(levels_ra):.2f}")
+    print(f"guard_codes_ra = {guard_step(margins_ra)}")
+    print(f"first_pass_ra = {picked_ra['first_pass']}")
+    print(f"guarded_code_ra = {picked_ra['first_pass'] + guard}")
+    print(f"picked_code_ra = {production_ra}")
+    print(f"pick_margin_ra_mv = {margins_ra[production_ra] - 3 * spread_ra:.2f}")
 
 if __name__ == "__main__":
     try:

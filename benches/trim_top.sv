@@ -20,6 +20,7 @@ module trim_top;
   logic [2:0] macro_trim;
   real        vdd, leak_ua;
   real        read_vdd, write_vdd;
+  logic       underdrive;
 
   trimctl #(.G(G)) controller (.*);
 
@@ -31,7 +32,7 @@ module trim_top;
 
   sram64x4_model macro (
     .CLK(clk), .CEN(macro_cen), .WEN(macro_wen), .A(macro_a), .D(macro_d), .TRIM(macro_trim),
-    .Q(q), .VDD(vdd), .LEAK_UA(leak_ua)
+    .RA(underdrive), .REDEN(1'b0), .REDCOL(4'd0), .Q(q), .VDD(vdd), .LEAK_UA(leak_ua)
   );
 
   always #(CLOCK_NS / 2) clk = ~clk;
@@ -44,8 +45,11 @@ module trim_top;
   `include "steps.svh"
 
   // TRIM
+  // +ra=1 runs the trim with the word-line underdrive on, as it will be used.
   initial begin
     bit finished;
+    if (!$value$plusargs("ra=%b", underdrive))
+      $fatal(1, "trim_top: no +ra=0 or +ra=1");
     #1;
     read_vdd = macro.vdd_v;
     if (!$value$plusargs("write_vdd=%f", write_vdd))

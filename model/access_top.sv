@@ -7,6 +7,8 @@ module access_top;
   logic [5:0] A = 6'd56;              // row 14, way 0
   logic [3:0] D = 4'b0000;
   logic [2:0] TRIM = 3'd0;
+  logic       RA, REDEN = 1'b0;
+  logic [3:0] REDCOL = 4'd0;
   logic [3:0] Q;
   real        VDD, LEAK_UA;
 
@@ -21,6 +23,8 @@ module access_top;
   initial begin
     if (!$value$plusargs("vdd=%f", VDD))
       $fatal(1, "access_top: no +vdd=V");
+    if (!$value$plusargs("ra=%b", RA))
+      $fatal(1, "access_top: no +ra=0 or +ra=1");
     #5.05  CLK = 1'b1;
     #0.1   A = 6'd60;
     #10.0  CLK = 1'b0;

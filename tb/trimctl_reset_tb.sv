@@ -37,7 +37,7 @@ module trimctl_reset_tb;
 
   sram64x4_model macro (
     .CLK(clk), .CEN(macro_cen), .WEN(macro_wen), .A(macro_a), .D(macro_d), .TRIM(macro_trim),
-    .Q(macro_q), .VDD(vdd), .LEAK_UA(leak_ua)
+    .RA(1'b0), .REDEN(1'b0), .REDCOL(4'd0), .Q(macro_q), .VDD(vdd), .LEAK_UA(leak_ua)
   );
 
   `include "case_params.svh"

@@ -11,7 +11,11 @@ module trimctl_tb;
   // CASE
   string case_name, scenario, params;
   int    expect_first_pass;                 // -1 when no code passes
-  real   vdd, period_ns;
+  int    expect_column;                     // bit * 4 + way that fails its read-back, -1 none
+  bit    judge_read_back;
+  real   vdd, period_ns, sense_ns;
+  logic       ra, reden;                    // static pins of the macro
+  logic [3:0] redcol;
 
   int passed, failed;
 
@@ -54,7 +58,7 @@ module trimctl_tb;
 
   sram64x4_model macro (
     .CLK(clk), .CEN(macro_cen), .WEN(macro_wen), .A(macro_a), .D(macro_d), .TRIM(macro_trim),
-    .Q(q), .VDD(vdd), .LEAK_UA(leak_ua)
+    .RA(ra), .REDEN(reden), .REDCOL(redcol), .Q(q), .VDD(vdd), .LEAK_UA(leak_ua)
   );
 
   function automatic logic [3:0] checkerboard(input logic [5:0] word);
@@ -67,17 +71,33 @@ module trimctl_tb;
   int monitor_code, monitor_index, monitor_errors, idle_accesses;
   int codes_complete;
 
+  // Read-back by column: each read the macro takes is compared with Q at the next edge, as the
+  // controller does, and a wrong bit counts against its column (bit * 4 + way) and code.
+  int         column_misses [0:7][0:15];
+  bit         read_pending;
+  int         pending_code;
+  logic [5:0] pending_address;
+  logic [3:0] pending_data;
+
   task automatic monitor_clear;
     monitor_code = 0;
     monitor_index = 0;
     monitor_errors = 0;
     idle_accesses = 0;
     codes_complete = 0;
+    read_pending = 0;
+    foreach (column_misses[code, column])
+      column_misses[code][column] = 0;
   endtask
 
   always @(posedge clk) begin
     int phase, slot;
     logic [3:0] data;
+    if (read_pending)
+      for (int bit_index = 0; bit_index < 4; bit_index++)
+        if (q[bit_index] !== pending_data[bit_index])
+          column_misses[pending_code][bit_index * 4 + pending_address[1:0]]++;
+    read_pending = 0;
     if (!bench_owns && rst_n === 1'b1 && macro_cen !== 1'b0) begin
       if (!busy) idle_accesses++;
       phase = monitor_index / 128;
@@ -89,6 +109,12 @@ module trimctl_tb;
           $display("monitor: code %0d access %0d: cen %b wen %b a %0d d %b trim %0d", monitor_code,
                    monitor_index, macro_cen, macro_wen, macro_a, macro_d, macro_trim);
         monitor_errors++;
+      end
+      if (slot >= 64 && monitor_code < 8) begin
+        read_pending = 1;
+        pending_code = monitor_code;
+        pending_address = macro_a;
+        pending_data = data;
       end
       monitor_index++;
       if (monitor_index == ACCESSES_PER_CODE) begin
@@ -160,6 +186,24 @@ module trimctl_tb;
     repeat (10) @(negedge clk);
     check("done_held", done === 1'b1 && busy === 1'b0 && idle_accesses == 0,
           $sformatf("done %b busy %b ten cycles on, %0d accesses while idle", done, busy, idle_accesses));
+    if (judge_read_back)
+      check_read_back(want_codes - 1);
+  endtask
+
+  // The last code tried reads back clean, or fails in the named column alone.
+  task automatic check_read_back(input int code);
+    int named, other;
+    named = 0;
+    other = 0;
+    for (int column = 0; column < 16; column++)
+      if (column == expect_column) named += column_misses[code][column];
+      else other += column_misses[code][column];
+    if (expect_column < 0)
+      check("read_back", named + other == 0, $sformatf("%0d wrong bits read at code %0d", other, code));
+    else
+      check("read_back", named > 0 && other == 0,
+            $sformatf("at code %0d, %0d wrong bits in bit %0d, way %0d, and %0d elsewhere", code, named,
+                      expect_column / 4, expect_column % 4, other));
   endtask
 
   task automatic reset_mid_trim;
@@ -188,14 +232,21 @@ module trimctl_tb;
     if (!$value$plusargs("case=%s", case_name)) $fatal(1, "no +case");
     if (!$value$plusargs("scenario=%s", scenario)) $fatal(1, "no +scenario");
     if (!$value$plusargs("first_pass=%d", expect_first_pass)) $fatal(1, "no +first_pass");
+    if (!$value$plusargs("ra=%b", ra)) $fatal(1, "no +ra");
+    if (!$value$plusargs("reden=%b", reden)) $fatal(1, "no +reden");
+    if (!$value$plusargs("redcol=%d", redcol)) $fatal(1, "no +redcol");
+    judge_read_back = $value$plusargs("column=%d", expect_column);
     read_params(params);
+    if (ra === 1'b1 && !have_sae_q_ra) $fatal(1, "%s has no sae_q_ra_ns for a trim with RA high", params);
+    sense_ns = ra === 1'b1 ? sae_q_ra_ns : sae_q_ns;
     vdd = vdd_v;
     period_ns = CLOCK_NS > min_cycle_ns ? CLOCK_NS : min_cycle_ns;
-    $display("case %s, guard %0d codes, VDD %.3f V, clock %.1f ns", case_name, G, vdd, period_ns);
+    $display("case %s, guard %0d codes, VDD %.3f V, clock %.1f ns, RA %b, REDEN %b, REDCOL %0d", case_name, G, vdd,
+             period_ns, ra, reden, redcol);
     check("clock", period_ns >= min_cycle_ns && period_ns / 2 >= min_high_ns && period_ns / 2 >= min_low_ns
-          && clk_wlen_ns + wlen_sae_ns + sae_q_ns + OUTPUT_DELAY_NS < period_ns,
+          && clk_wlen_ns + wlen_sae_ns + sense_ns + OUTPUT_DELAY_NS < period_ns,
           $sformatf("period %.2f ns against min_cycle %.2f, phases %.2f and %.2f, CLK to Q %.2f", period_ns,
-                    min_cycle_ns, min_high_ns, min_low_ns, clk_wlen_ns + wlen_sae_ns + sae_q_ns));
+                    min_cycle_ns, min_high_ns, min_low_ns, clk_wlen_ns + wlen_sae_ns + sense_ns));
 
     fork
       forever #(period_ns / 2) clk = ~clk;

@@ -1,4 +1,5 @@
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -158,3 +159,69 @@ def test_ctrl_fails_when_a_case_file_is_missing(tmp_path):
     assert result.returncode != 0
     assert "missing parameter file" in result.stderr
     assert "failed_checks" not in result.stdout
+
+
+# MODES
+
+def test_pin_arguments_known_answer():
+    assert ctrl.pin_args(1, 0, (2, 1)) == ["+ra=1", "+reden=0", "+redcol=9"]
+    assert ctrl.pin_args(0, 1, (3, 3)) == ["+ra=0", "+reden=1", "+redcol=15"]
+    assert ctrl.column_arg((2, 1)) == "+column=9"
+    assert ctrl.column_arg(None) == "+column=-1"
+
+
+@pytest.mark.parametrize("ra, reden, redcol", [(2, 0, (0, 0)), (0, 1, (4, 0)), (0, 1, (0, -1))])
+def test_pins_out_of_range_fail(ra, reden, redcol):
+    with pytest.raises(ValueError):
+        ctrl.pin_args(ra, reden, redcol)
+
+
+def test_column_out_of_range_fails():
+    with pytest.raises(ValueError):
+        ctrl.column_arg((1, 4))
+
+
+def figure_lines(path):
+    return [line for line in path.read_text().splitlines() if line and not line.startswith("#")]
+
+
+def test_defect_die_is_the_plain_die_with_one_stuck_column():
+    plain = figure_lines(CASES / "first_pass_2.params")
+    defect = figure_lines(CASES / "defect_column.params")
+    assert defect[:-1] == plain
+    assert defect[-1] == "stuck_column 2 1 0"
+
+
+def test_defect_cases_name_the_stuck_column():
+    cases = {case[0]: case for case in ctrl.MODE_CASES}
+    assert cases["defect_repaired"][4] == (2, 1) and cases["defect_repaired"][3] == 1
+    assert cases["defect_repaired"][5] == cases["repair_no_defect"][5] == 2
+    assert cases["defect_unrepaired"][3] == 0 and cases["defect_unrepaired"][6] == (2, 1)
+    assert cases["underdrive_high"][2] == 1 and cases["underdrive_high"][5] >= 1
+
+
+def mode_figures(stdout):
+    found = dict(re.findall(r"^(\w+) = (\d+)$", stdout, re.MULTILINE))
+    return {name: int(value) for name, value in found.items()}
+
+
+# The patches below are deliberate test bugs in a copy of the model, each of which a mode case
+# must catch while the existing cases stay clean.
+@pytest.mark.parametrize("old, new", [
+    ("    return reden === 1'b1 && !$isunknown(redcol) && !$isunknown(address) && address[1:0] == redcol[1:0];",
+     "    return 1'b0;"),
+    ("      word[redcol[3:2]] = spare[address[5:2]];", "      word = word;"),
+    ("      if (margin_code[index] != code || margin_ra[index] != underdrive)", "      if (margin_code[index] != code)"),
+    ("        word[stuck_bit[index]] = stuck_value[index] == 1;", "        word = word;"),
+])
+def test_mode_cases_catch_a_planted_model_bug(tmp_path, old, new):
+    root = copy_project(tmp_path)
+    source = root / "model" / "sram64x4_model.sv"
+    text = source.read_text()
+    assert text.count(old) == 1
+    source.write_text(text.replace(old, new))
+    result = run_ctrl(root)
+    assert result.returncode == 0, result.stderr
+    found = mode_figures(result.stdout)
+    assert found["mode_failed_checks"] > 0
+    assert found["failed_checks"] == 0

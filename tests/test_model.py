@@ -273,3 +273,220 @@ def test_missing_parameter_file_is_fatal(tmp_path):
     assert result.returncode != 0
     result = icarus(tmp_path, CASES / "check_top.sv")
     assert result.returncode != 0
+
+
+# DECK PARAMETERS
+UNDERDRIVE_DECK = """Deck with the underdrive's parameter
+.param vref=0 trim2=0
+.param ra=0
+.subckt inner a b
+.param ra=5
+R1 a b {ra}
+.ends inner
+.param extra=3
+V1 n 0 {ra*vdd}
+.end
+"""
+
+
+def test_override_sets_the_top_level_definition_only():
+    lines = model.override(UNDERDRIVE_DECK.splitlines(), {"ra": 1})
+    assert lines[2] == ".param ra=1"
+    assert lines[4] == ".param ra=5"
+    assert lines[7] == ".param extra=3"
+    assert lines[1] == ".param vref=0 trim2=0"
+
+
+def test_override_within_a_line_of_several():
+    lines = model.override(UNDERDRIVE_DECK.splitlines(), {"trim2": 1, "vref": 0.25})
+    assert lines[1] == ".param vref=0.25 trim2=1"
+
+
+def test_override_of_a_braced_value():
+    assert model.override([".param ra={1-data} far_q=0"], {"ra": 0}) == [".param ra=0 far_q=0"]
+
+
+@pytest.mark.parametrize("text", [
+    "title\n.param rest=0\nV1 n 0 {ra}\n",
+    "title\n.param ra=0\n.param ra=0\n",
+    "title\n.subckt inner a\n.param ra=0\n.ends inner\n",
+])
+def test_override_needs_exactly_one_definition(text):
+    with pytest.raises(model.BenchError):
+        model.override(text.splitlines(), {"ra": 1})
+
+
+def test_compose_overrides_a_parameter_of_an_included_file(tmp_path):
+    include = tmp_path / "column.inc"
+    include.write_text("* column\n.param ra=0\nVRA rapin 0 {ra*vdd}\n")
+    deck = f"Deck\n.include {include}\n.control\n.endc\n.end\n"
+    text = model.compose(deck, "h.spice", "", tmp_path / "n.spice", overrides={"ra": 1})
+    assert ".param ra=1\n" in text
+    assert ".param ra=0" not in text
+
+
+def test_compose_without_the_parameter_fails(tmp_path):
+    with pytest.raises(model.BenchError):
+        model.compose("Deck\nV1 a 0 1\n.end\n", "h.spice", "", tmp_path / "n.spice", overrides={"ra": 1})
+
+
+# READ FIGURES WITH RA HIGH
+def test_underdrive_parameters_known_answer():
+    values = model.underdrive_parameters({"read_ns": 1.9, "split_mv": 610.5, "sae_ns": 1.12},
+                                         {"sae_q_one_ns": 0.48, "sae_q_zero_ns": 0.51})
+    assert values == {"wl_sae_ra_ns": 1.12, "sae_q_ra_ns": 0.51, "split_ra_mv": 610.5}
+
+
+@pytest.mark.parametrize("one, zero", [(0.3, 0.5), (0.5, 0.3)])
+def test_underdrive_slower_sense_edge_in_both_orders(one, zero):
+    values = model.underdrive_parameters({"split_mv": 600.0, "sae_ns": 1.0},
+                                         {"sae_q_one_ns": one, "sae_q_zero_ns": zero})
+    assert values["sae_q_ra_ns"] == 0.5
+
+
+def test_parameter_text_with_underdrive_round_trip():
+    values = model.block_parameters(*blocks(), split_min_mv=198)
+    values.update({"wl_sae_ra_ns": 1.12, "sae_q_ra_ns": 0.51, "split_ra_mv": 610.5})
+    text = model.parameter_text(values, "slow")
+    assert read_back(text) == pytest.approx(values)
+    assert list(read_back(text))[-3:] == list(model.UNDERDRIVE_KEYS)
+
+
+def test_parameter_text_without_underdrive_is_unchanged():
+    values = model.block_parameters(*blocks(), split_min_mv=198)
+    assert list(read_back(model.parameter_text(values, "slow"))) == list(model.PARAMETER_KEYS)
+
+
+def test_parameter_text_with_part_of_the_underdrive_fails():
+    values = model.block_parameters(*blocks(), split_min_mv=198)
+    values.update({"wl_sae_ra_ns": 1.12, "split_ra_mv": 610.5})
+    with pytest.raises(model.BenchError):
+        model.parameter_text(values, "slow")
+
+
+def test_margin_text_known_answer():
+    lines = model.margin_text([10.0 * code - 20 for code in range(8)], 1.08).splitlines()
+    assert len(lines) == 8
+    assert lines[0] == "write_margin_ra_mv 1.08 0 -20"
+    assert lines[7] == "write_margin_ra_mv 1.08 7 50"
+
+
+def test_margin_text_short_fails():
+    with pytest.raises(model.BenchError):
+        model.margin_text([1.0] * 7, 1.08)
+
+
+class FakeRunner:
+    def __init__(self):
+        self.calls = []
+
+    def ngspice(self, name, deck, names, parameters=None, settings=None, header=None, overrides=None):
+        self.calls.append((name, deck, settings, overrides))
+        return {"flip_level_mv": 100.0 + settings["code"]}
+
+
+def test_underdrive_margins_run_the_write_deck_with_ra_high():
+    runner = FakeRunner()
+    with model.ThreadPoolExecutor(2) as pool:
+        margins = model.underdrive_margins(runner, pool)
+    assert margins == [100.0 + code for code in range(8)]
+    assert all(deck == model.WRITE_DECK and overrides == {"ra": 1} for _, deck, _, overrides in runner.calls)
+    assert runner.calls[3][2] == {"code": 3, "low": -0.08, "high": 0.32, "steps": 7}
+
+
+# MODES IN ICARUS
+MODES_EXPECTED = {
+    "ra_read_q": "1010", "low_read_q": "0000",
+    "low_code5": "1111", "ra_code5": "xxxx", "ra_code6": "1111", "ra_code4": "xxxx",
+    "low_code4": "1111", "low_code6": "xxxx",
+    "stuck_read": "0010", "stuck_neighbour": "1101",
+    "spare_unwritten": "00x0", "repaired_read": "0000", "repaired_after_write": "0000",
+    "repaired_after_idle": "0000", "unmatched_read": "0010",
+    "matched_then": "0000", "next_edge_q": "0000", "unmatched_after": "0010",
+    "array_read": "0000", "spare_read": "1000",
+    "reden_unknown": "xxxx", "ra_unknown": "xxxx", "before_move": "1010", "moved_in_access": "xxxx",
+}
+
+
+def modes(tmp_path, parameters):
+    result = icarus(tmp_path, CASES / "modes_top.sv", f"+sram64x4_params={parameters}",
+                    f"+sram64x4_preload={CASES / 'preload.txt'}")
+    return result, dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.MULTILINE))
+
+
+@pytest.fixture(scope="module")
+def mode_checks(tmp_path_factory):
+    result, found = modes(tmp_path_factory.mktemp("modes"), CASES / "modes.params")
+    assert result.returncode == 0, result.stdout + result.stderr
+    return found
+
+
+def test_model_read_timing_with_ra_high(mode_checks):
+    assert float(mode_checks["ra_clk_to_q_ns"]) == pytest.approx(0.5 + 1.5 + 0.6)
+    assert float(mode_checks["ra_wl_delay_ns"]) == pytest.approx(0.5 + 1.5 - 1.1)
+    assert float(mode_checks["ra_read_time_ns"]) == pytest.approx(1.1 + 0.6)
+    assert float(mode_checks["low_read_time_ns"]) == pytest.approx(1.5 - 0.3 + 0.4)
+
+
+@pytest.mark.parametrize("name", list(MODES_EXPECTED))
+def test_model_modes(mode_checks, name):
+    assert mode_checks[name] == MODES_EXPECTED[name]
+
+
+def edited_modes(tmp_path, old, new):
+    text = case("modes.params")
+    assert old in text
+    path = tmp_path / "edited.params"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+def test_split_below_the_floor_with_ra_high_reads_unknown(tmp_path):
+    result, found = modes(tmp_path, edited_modes(tmp_path, "split_ra_mv 400", "split_ra_mv 150"))
+    assert result.returncode == 0
+    assert found["ra_read_q"] == "xxxx"
+    assert found["low_read_q"] == "0000"
+
+
+def test_no_write_sigma_with_ra_high_writes_unknown(tmp_path):
+    result, found = modes(tmp_path, edited_modes(tmp_path, "write_sigma_ra_mv 12\n", ""))
+    assert result.returncode == 0
+    assert found["ra_code6"] == "xxxx"
+    assert found["low_code5"] == "1111"
+
+
+@pytest.mark.parametrize("key", ["wl_sae_ra_ns 1.1", "sae_q_ra_ns 0.6", "split_ra_mv 400"])
+def test_access_with_ra_high_without_its_read_figure_is_fatal(tmp_path, key):
+    result, _ = modes(tmp_path, edited_modes(tmp_path, key + "\n", ""))
+    assert result.returncode != 0
+    assert "FATAL" in result.stdout + result.stderr
+    assert key.split()[0] in result.stdout + result.stderr
+
+
+@pytest.mark.parametrize("old, new", [
+    ("stuck_column 1 2 1", "stuck_column 1 2"),
+    ("stuck_column 1 2 1", "stuck_column 4 2 1"),
+    ("stuck_column 1 2 1", "stuck_column 1 4 1"),
+    ("stuck_column 1 2 1", "stuck_column 1 2 2"),
+    ("stuck_column 1 2 1", "stuck_column 1 2 1\nstuck_column 1 2 0"),
+    ("write_margin_ra_mv 1.08 6 100", "write_margin_ra_mv 1.08 6 1x0"),
+    ("write_margin_ra_mv 1.08 6 100", "write_margin_ra_mv 1.08 8 100"),
+    ("write_sigma_ra_mv 12", "write_sigma_ra_mv twelve"),
+    ("split_ra_mv 400", "split_ra_mv 400\nsplit_ra_mv 410"),
+])
+def test_bad_mode_parameter_is_fatal(tmp_path, old, new):
+    result, _ = modes(tmp_path, edited_modes(tmp_path, old, new))
+    assert result.returncode != 0
+    assert "FATAL" in result.stdout + result.stderr
+
+
+def test_model_bench_top_reads_with_ra_high(tmp_path):
+    read_ns, leak_ua = model.model_read(tmp_path, CASES / "modes.params", 1.08, underdrive=True)
+    assert read_ns == pytest.approx(1.7)
+    assert leak_ua == pytest.approx(1.28)
+    assert model.model_read(tmp_path, CASES / "modes.params", 1.08)[0] == pytest.approx(1.6)
+
+
+def test_model_bench_top_with_ra_high_needs_its_figures(tmp_path):
+    with pytest.raises(model.BenchError):
+        model.model_read(tmp_path, CASES / "hand.params", 1.08, underdrive=True)

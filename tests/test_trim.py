@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import pytest
 
 import model
@@ -86,3 +88,38 @@ def test_sigma_of_a_known_set():
     assert trim.sigma(levels) == pytest.approx(5.085, abs=0.001)
     with pytest.raises(trim.BenchError):
         trim.sigma(levels[:29])
+
+
+# WITH RA HIGH
+CTRL_CASES = Path(__file__).resolve().parent / "cases" / "ctrl"
+
+
+def test_underdrive_keys_of_the_parameter_file():
+    text = trim.underdrive_text([55.6 + 22 * code for code in range(8)], 19.2, 1.08)
+    assert "write_sigma_ra_mv 19.2\n" in text
+    assert "write_margin_ra_mv 1.08 0 55.6\n" in text
+    assert "write_margin_ra_mv 1.08 7 209.6\n" in text
+    assert "vref_mv" not in text and "write_margin_mv" not in text
+
+
+def test_underdrive_keys_short_fails():
+    with pytest.raises(trim.BenchError):
+        trim.underdrive_text([55.6] * 7, 19.2, 1.08)
+
+
+def test_sample_window_about_the_nominal_level():
+    assert trim.sample_window(55.6) == pytest.approx((-0.0444, 0.1556))
+    assert trim.sample_window(-20.0) == pytest.approx((-0.12, 0.08))
+
+
+def test_pick_in_each_mode_on_one_die(tmp_path):
+    parameters = CTRL_CASES / "underdrive.params"
+    low = trim.pick(tmp_path / "low", parameters, 5)
+    high = trim.pick(tmp_path / "high", parameters, 5, underdrive=True)
+    assert low == {"picked_code": 5, "first_pass": 0, "no_guard": 0, "no_pass": 0}
+    assert high == {"picked_code": 7, "first_pass": 2, "no_guard": 0, "no_pass": 0}
+
+
+def test_pick_with_ra_high_without_its_figures_fails(tmp_path):
+    with pytest.raises(trim.BenchError):
+        trim.pick(tmp_path, CTRL_CASES / "first_pass_0.params", 5, underdrive=True)

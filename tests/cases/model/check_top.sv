@@ -7,6 +7,8 @@ module check_top;
   logic [5:0] A = 6'd0;
   logic [3:0] D = 4'b0000;
   logic [2:0] TRIM = 3'd5;
+  logic       RA = 1'b0, REDEN = 1'b0;
+  logic [3:0] REDCOL = 4'd0;
   logic [3:0] Q;
   real        VDD = 1.08, LEAK_UA;
   real        edge_ns, q_moved_ns;
