@@ -5,7 +5,7 @@ PYTHON ?= python3
 export PDK_ROOT ?= /opt/pdk
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: pattern test unit signoff generated gds png plots corners crossings writetrip benchmark timing-table clean
+.PHONY: pattern pattern-ra test unit signoff generated gds png plots corners crossings writetrip benchmark timing-table clean
 
 # MAIN JOB
 pattern: generated gds
@@ -22,6 +22,8 @@ generated:
 	mkdir -p build
 	$(PYTHON) benches/gen_pattern.py build/pattern.sp
 	cmp build/pattern.sp benches/pattern.sp
+	$(PYTHON) benches/gen_pattern.py --underdrive build/pattern_ra.sp
+	cmp build/pattern_ra.sp benches/pattern_ra.sp
 
 # LAYOUT
 gds:
@@ -49,6 +51,12 @@ signoff: gds
 # LONGER SWEEPS
 corners: generated gds
 	$(SIGNOFF) sim signoff/sram64x4.toml pattern --corner slow,fast,sf_cold,fs_hot --samples 0 -j 4
+
+# The checkerboard with RA high at the four corners that CI leaves out, two at a time
+pattern-ra: generated gds
+	-$(SIGNOFF) sim signoff/sram64x4.toml pattern_ra --corner typical,fast,sf_cold,fs_hot --samples 0 -j 2 \
+	  --out build/pattern_ra > build/pattern_ra.log 2>&1
+	cat build/pattern_ra/spec/table.md
 
 # The crossings of process, supply and temperature that the corners leave out, and the MIM corners
 # swapped against the transistors, each run by the shortest bench of every block

@@ -53,7 +53,8 @@ CRA2 ra2 0 5f
 CRA3 ra3 0 5f
 
 * DECODERS
-XRD ra3 ra2 ra1 ra0 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 rowdec
+XRD ra3 ra2 ra1 ra0 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vwl vdd 0 rowdec
+XV 0 wlen vwl vdd 0 vwl
 XCD ca1 ca0 csen sel0 sel1 sel2 sel3 selb0 selb1 selb2 selb3 vdd 0 coldec
 
 * WORD-LINE LOADS

@@ -31,7 +31,8 @@ XC clk cen wen preb wlen csen we boost sae lopen lopenb vdd 0 ctrl
 
 * NEXT STAGES
 * The data lines of the sense amplifier hold a full split, so it resolves as in a read.
-XR ra3 ra2 ra1 ra0 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 rowdec
+XR ra3 ra2 ra1 ra0 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vwl vdd 0 rowdec
+XV 0 wlen vwl vdd 0 vwl
 XD ca1 ca0 csen sel0 sel1 sel2 sel3 selb0 selb1 selb2 selb3 vdd 0 coldec
 XSA sae dl dlb q vdd 0 sa
 RDL high dl 200

@@ -19,7 +19,8 @@ CRA1 ra1 0 5f
 CRA0 ra0 0 5f
 
 * ROW DECODER
-XR ra3 ra2 ra1 ra0 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 rowdec
+XR ra3 ra2 ra1 ra0 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vwl vdd 0 rowdec
+XV 0 wlen vwl vdd 0 vwl
 
 * WORD-LINE LOADS
 * The write column is the one drawn, with its bit lines precharged until 4 ns, its mux leg off

@@ -75,7 +75,8 @@ CCA0 ca0 0 5f
 * 3.8 fF; a bank on BOOST, 3.0 fF; a sense amplifier on SAE, 7.8 fF; a column and the data-line
 * precharge on PREB, 4.0 fF). D carries the write driver's two input gates, about 2.5 fF.
 XC clk cen wen preb wlen csen we boost sae lopen lopenb vdd 0 ctrl
-XR ra3 ra2 ra1 ra0 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 rowdec
+XR ra3 ra2 ra1 ra0 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vwl vdd 0 rowdec
+XV 0 wlen vwl vdd 0 vwl
 XD ca1 ca0 csen sel0 sel1 sel2 sel3 selb0 selb1 selb2 selb3 vdd 0 coldec
 CWL0 wl0 0 13.3f
 CWL1 wl1 0 13.3f

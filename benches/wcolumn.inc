@@ -2,9 +2,14 @@
 * One data bit's write column with the macro's control, decoders, data-line precharge and sense
 * amplifier. The other three mux legs of the data bit load the data lines; their bit lines sit at
 * VDD, as precharged columns do. The row address ra3 to ra0, the way address ca1 and ca0, the
-* write reference vref, the data d and the trim pins t0 to t2 come from the deck.
+* write reference vref, the data d and the trim pins t0 to t2 come from the deck, and the
+* parameter ra sets the underdrive pin.
+.param ra=0
+VRAPIN rapinsource 0 {ra*vdd}
+RRAPIN rapinsource rapin 200
 XC clk cen wen preb wlen csen we boost sae lopen lopenb vdd 0 ctrl
-XR ra3 ra2 ra1 ra0 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 rowdec
+XR ra3 ra2 ra1 ra0 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vwl vdd 0 rowdec
+XV rapin wlen vwl vdd 0 vwl
 XD ca1 ca0 csen sel0 sel1 sel2 sel3 selb0 selb1 selb2 selb3 vdd 0 coldec
 XW bl blb wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 preb dl dlb sel0 selb0 d we boost t0 t1 t2 vref vdd 0 wcol
 XM1 vdd vdd dl dlb sel1 selb1 vdd 0 muxleg
@@ -54,6 +59,8 @@ CSELB0 selb0 0 13.1f
 CSELB1 selb1 0 13.1f
 CSELB2 selb2 0 13.1f
 CSELB3 selb3 0 13.1f
+CVWL vwl 0 4f
+CRAPIN rapin 0 5f
 
 * CELL PRESETS
 * The far cell (row 15) holds far_q and the other fifteen rest_q, both set by the deck.

@@ -1,4 +1,4 @@
-.subckt rowdec RA3 RA2 RA1 RA0 WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD VSS
+.subckt rowdec RA3 RA2 RA1 RA0 WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VWL VDD VSS
 * ADDRESS COMPLEMENTS
 XI3 RA3 RA3B VDD VSS inv wn=0.3u wp=0.6u   $ two predecoder gates each
 XI2 RA2 RA2B VDD VSS inv wn=0.3u wp=0.6u   $ two predecoder gates each
@@ -46,21 +46,22 @@ XR14 PH3 PL2 WLB14 VDD VSS nand2
 XR15 PH3 PL3 WLB15 VDD VSS nand2
 
 * WORD-LINE DRIVERS
-* 32 access gates and 50 um of wire, about 16 fF: 0.5u/1.0u drivers rise in under 100 ps at slow
-XW0 WLB0 WL0 VDD VSS inv wn=0.5u wp=1.0u
-XW1 WLB1 WL1 VDD VSS inv wn=0.5u wp=1.0u
-XW2 WLB2 WL2 VDD VSS inv wn=0.5u wp=1.0u
-XW3 WLB3 WL3 VDD VSS inv wn=0.5u wp=1.0u
-XW4 WLB4 WL4 VDD VSS inv wn=0.5u wp=1.0u
-XW5 WLB5 WL5 VDD VSS inv wn=0.5u wp=1.0u
-XW6 WLB6 WL6 VDD VSS inv wn=0.5u wp=1.0u
-XW7 WLB7 WL7 VDD VSS inv wn=0.5u wp=1.0u
-XW8 WLB8 WL8 VDD VSS inv wn=0.5u wp=1.0u
-XW9 WLB9 WL9 VDD VSS inv wn=0.5u wp=1.0u
-XW10 WLB10 WL10 VDD VSS inv wn=0.5u wp=1.0u
-XW11 WLB11 WL11 VDD VSS inv wn=0.5u wp=1.0u
-XW12 WLB12 WL12 VDD VSS inv wn=0.5u wp=1.0u
-XW13 WLB13 WL13 VDD VSS inv wn=0.5u wp=1.0u
-XW14 WLB14 WL14 VDD VSS inv wn=0.5u wp=1.0u
-XW15 WLB15 WL15 VDD VSS inv wn=0.5u wp=1.0u
+* 32 access gates and 50 um of wire, about 16 fF: 0.5u/1.0u drivers rise in under 100 ps at slow.
+* The drivers' PMOS and their well sit on VWL, so a selected word line rises only to VWL.
+XW0 WLB0 WL0 VWL VSS inv wn=0.5u wp=1.0u
+XW1 WLB1 WL1 VWL VSS inv wn=0.5u wp=1.0u
+XW2 WLB2 WL2 VWL VSS inv wn=0.5u wp=1.0u
+XW3 WLB3 WL3 VWL VSS inv wn=0.5u wp=1.0u
+XW4 WLB4 WL4 VWL VSS inv wn=0.5u wp=1.0u
+XW5 WLB5 WL5 VWL VSS inv wn=0.5u wp=1.0u
+XW6 WLB6 WL6 VWL VSS inv wn=0.5u wp=1.0u
+XW7 WLB7 WL7 VWL VSS inv wn=0.5u wp=1.0u
+XW8 WLB8 WL8 VWL VSS inv wn=0.5u wp=1.0u
+XW9 WLB9 WL9 VWL VSS inv wn=0.5u wp=1.0u
+XW10 WLB10 WL10 VWL VSS inv wn=0.5u wp=1.0u
+XW11 WLB11 WL11 VWL VSS inv wn=0.5u wp=1.0u
+XW12 WLB12 WL12 VWL VSS inv wn=0.5u wp=1.0u
+XW13 WLB13 WL13 VWL VSS inv wn=0.5u wp=1.0u
+XW14 WLB14 WL14 VWL VSS inv wn=0.5u wp=1.0u
+XW15 WLB15 WL15 VWL VSS inv wn=0.5u wp=1.0u
 .ends rowdec

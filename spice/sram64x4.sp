@@ -17,7 +17,8 @@ XLC LOPEN LOPENB CEN CENL VDD VSS inlatch
 
 * CONTROL AND DECODE
 XCT CLK CENL WENL PREB WLEN CSEN WE BOOST SAE LOPEN LOPENB VDD VSS ctrl
-XRD RA3 RA2 RA1 RA0 WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD VSS rowdec
+XRD RA3 RA2 RA1 RA0 WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VWL VDD VSS rowdec
+XVW RA WLEN VWL VDD VSS vwl
 XCD CA1 CA0 CSEN SEL0 SEL1 SEL2 SEL3 SELB0 SELB1 SELB2 SELB3 VDD VSS coldec
 
 * ARRAY
@@ -39,6 +40,7 @@ CSELB0 SELB0 VSS 8f
 CSELB1 SELB1 VSS 8f
 CSELB2 SELB2 VSS 8f
 CSELB3 SELB3 VSS 8f
+CVWL VWL VSS 4f   $ 30 um along the 16 drivers
 
 * LATCH OUTPUTS
 CRA3 RA3 VSS 5f

@@ -228,6 +228,7 @@ doc/:
 | Target | What it runs | Figures in |
 |---|---|---|
 | `make corners` | the pattern bench at the other four corners | doc/run_time.md |
+| `make pattern-ra` | the pattern bench with RA high at the four corners other than slow | doc/modes.md |
 | `make crossings` | the shortest bench of every block at twelve crossings | doc/crossings.md |
 | `make timing-table` | setup and hold against a 100, 200 and 300 ps CLK edge at slow, fast and sf_cold | doc/timing.md |
 | `make vmin-sweep` | write margin against VDD at codes 0 and 7, nominal and shifted far cell, slow | doc/write_assist.md |
@@ -256,4 +257,5 @@ signoff/pending, which is the one list of what is not met or not built yet.
 - doc/layout.md: the drawn write column, its extraction and the own rule scripts.
 - doc/crossings.md: the crossings run and its figures.
 - doc/design_failures.md: what failed on the way, with cause and fix.
+- doc/modes.md: the word-line underdrive (pin RA), its DeltaV by corner and its rows.
 - doc/run_time.md: the CPU time of the benches, what dominates it, and the tolerance checks behind the looser settings.

@@ -204,3 +204,38 @@ simulation of the schematic unless it says otherwise.
 - Fix: the NAND3 has 0.9 um NMOS. The bit line now reaches -144, -119, -103 and -85 mV at 1.08,
   0.9, 0.8 and 0.7 V. Faster PMOS in the same gate (0.6 um) closed the clamp 145 ps sooner but
   cut the gain ratio from 0.72 to 0.67 (seven-step bisections), so they stay at 0.3 um.
+
+## VWL collapsed with the underdrive on
+
+- Seen: in the first deltav run at slow, VWL settled at 78 mV with RA high and the selected word
+  line never rose. The tracking pull-down was four access devices with their gates at VDD,
+  against a 0.6 um header.
+- Cause: with full gate drive the access devices sit in saturation and carry about 60 uA each
+  whatever VWL does, while the header's current falls as its drain drops, so the divider had
+  no stable point near VDD. DC sweeps of the same pair showed the drop running away once it
+  passed about a quarter of VDD, and 21 mV of sigma in DeltaV at slow with two devices.
+- Fix: the pull-down's gates are driven by an inverter on VWL, so each device sees a selected
+  cell's own gate drive and conducts less as VWL falls. The drop now settles smoothly, and its
+  sigma over 30 DC samples at slow is 9 mV with four devices.
+
+## Word line rose slowly with the underdrive on
+
+- Seen: with RA high at slow the selected word line took 503 ps from 10% to 90% of its level,
+  against 170 ps with RA low, and reached 50% 300 ps later (scratch runs of the deltav deck).
+- Cause: with the strong header off, the word line's 13 fF charged only through the weak header,
+  which also feeds the divider.
+- Fix: a 150 fF cap_cmim on VWL holds the charge for the word line. The rise is 307 ps and the
+  delay from WLEN 118 ps longer than with RA low. The rest of the slower rise comes from the
+  driver's lower gate drive on VWL.
+
+## Underdrive of 263 mV left the assist nothing to buy
+
+- Seen: with DeltaV at 263 mV at slow the far cell's write margin was 3.8 mV at code 0 and
+  5.6 mV at code 2 (scratch run on the extracted column, nominal devices, eight-step
+  bisections), so the trim could not reach a passing code.
+- Cause: near its static trip the cell flips slowly, and the undershoot, reclamped seven stages
+  after BOOST, ends before the weakened access device has moved the cell's node. The gain of a
+  code grows again once the code-0 margin is some tens of millivolts.
+- Fix: DeltaV was sized down from the code-0 margin (Modes, Sizing). At 1.0, 1.25 and 1.5 um of weak
+  header the code-0 margins were 35.6, 61.9 and 80.6 mV, and code 2 added 7.5, 11.3 and
+  18.8 mV. The header is 1.3 um.
