@@ -5,7 +5,7 @@ XEN RA WLEN ENB VDD VSS nand2 wn=0.15u wp=0.15u   $ minimum, since every fF on W
 XENI ENB EN VWL VSS inv
 
 * HEADERS
-MHS VWL RA VDD VDD sg13_lv_pmos w=32u l=0.13u ad=10.88p as=10.88p pd=64.68u ps=64.68u   $ 32 drivers' width; at 8u the read split at slow lost 26 mV with RA low
+MHS VWL RA VDD VDD sg13_lv_pmos w=32u l=0.13u ad=10.88p as=10.88p pd=64.68u ps=64.68u   $ 32 drivers' width, since 8u cost 26 mV of read split at slow with RA low
 MHW VWL VSS VDD VDD sg13_lv_pmos w=1.3u l=0.13u ad=0.442p as=0.442p pd=3.28u ps=3.28u   $ sets DeltaV against the pull-down at slow
 
 * RESERVOIR
