@@ -106,6 +106,8 @@ The strong header, the reservoir and the enable gate on WLEN stay in the circuit
 | nbl | unselected_flips | 0 | 0 |
 | wmargin, 30 samples | margin_mv, mean less 3 sigma (mean, sigma) | 307.0 (340.3, 11.1) | 305.5 (339.2, 11.2) |
 | pattern, typical | bits_ok, disturbed_cells, q_changes_in_writes, write_read_ok | 128, 0, 0, 1 | 128, 0, 0, 1 |
+| pattern | bits_ok, disturbed_cells, q_changes_in_writes, write_read_ok | 128, 0, 0, 1 | 128, 0, 0, 1 |
+| power, typical | avg_uw | 90.2 | 90.15 |
 | wcode | margin_mv_0, margin_mv_7, gain_ratio | 258.8, 361.9, 0.718 | 258.75, 361.88, 0.718 |
 | wcode | codes_written_232, codes_written_code0 | 4, 4 | 4, 4 |
 | timing | setup, hold (every input), min_high, min_low | -0.005, 0.085, 0.500, 0.275 | -0.005, 0.085, 0.500, 0.275 |
@@ -113,7 +115,7 @@ The strong header, the reservoir and the enable gate on WLEN stay in the circuit
 | decode | onehot_errors, addresses_ok | 0, 64 | 0, 64 |
 | model, typical | access_error_pct | 0.004 to 0.18 over the five corners | 0.057 |
 
-The figures before for wmargin, wcode, timing, decode and the model are those of the last sign-off run (README), and the wmargin samples are bisected in 4 mV steps. The split at slow, -40 C moved most, by 1.7%. In scratch runs of the access deck an 8 um header cost 26 mV of it and a 0.3 um enable gate on WLEN about 7 mV, which is why both were changed. With VWL tied straight to VDD and vwl left out, the access bench gives the previous figures exactly. Every row that these benches feed is met as before, and the timing bench's hold stays at the 0.085 ns that signoff/pending already lists.
+The figures before for wmargin, wcode, timing, decode, power, the pattern at slow and the model are those of the last sign-off run (README), and the wmargin samples are bisected in 4 mV steps. The split at slow, -40 C moved most, by 1.7%. In scratch runs of the access deck an 8 um header cost 26 mV of it and a 0.3 um enable gate on WLEN about 7 mV, which is why both were changed. With VWL tied straight to VDD and vwl left out, the access bench gives the previous figures exactly. Every row that these benches feed is met as before, and the timing bench's hold stays at the 0.085 ns that signoff/pending already lists.
 
 ## Whole macro with RA high
 
