@@ -120,8 +120,8 @@ def main():
 
     # THE SHIFTED CELL AT THIS SUPPLY
     # The cell checked against the model moves along the sensitivities of this write margin itself
-    # (code 0 at this supply), by central differences of bisected margins, and not along the static
-    # trip's: at 1.08 V the two directions agree about the drop, at this supply they do not.
+    # (code 0 at this supply), by central differences of bisected margins. The cell shifted along
+    # the static trip's sensitivities is bisected beside it for comparison.
     keys = list(bench.sigmas)
     fine = (round(centre - SENSITIVITY_WINDOW, 6), round(centre + SENSITIVITY_WINDOW, 6))
     cases = [(key, sign) for key in keys for sign in (1, -1)]
