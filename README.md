@@ -64,7 +64,7 @@ the netlist is. signoff/wcol.toml (kind analog) judges the drawn column alone. M
 |---|---|---|---|---|---|---|
 | function_typical | 128 bits | 128 | pattern | typical | wcol extracted | met |
 | function_corners | 128 bits | 128 at every corner | pattern | all five | wcol extracted | met |
-| write_margin | at least 50 mV, mean less 3 sigma | 307.0 mV (mean 340.3, sigma 11.1) | wmargin | slow | wcol extracted | met |
+| write_margin | at least 50 mV, mean less 3 sigma | 306.9 mV (mean 338.7, sigma 10.6) | wmargin | slow | wcol extracted | met |
 | undershoot_top | at least 120 mV at the far cell | 143.7 (slow) to 195.5 mV (fast) | nbl | all five | wcol extracted | met |
 | undershoot_top_fast | at most 300 mV at the mux end | 208.5 mV (-40 C), 195.5 mV (125 C) | nbl | fast | wcol extracted | met |
 | undershoot_monotonic | at least 1 mV a code | 18.4 mV (slow) | nbl | all five | wcol extracted | met |
@@ -183,7 +183,44 @@ benches feed was met at every crossing except our own hold_time, which is unmet 
 
 ### CPU time
 
-CPU_TABLE
+CI's CPU time is measured in clean-clone runs of `.ci/run` with an empty HOME and ../shared
+beside the clone, with every ngspice run's CPU time logged. A later CI machine may have only two
+cores, so the runs below were held to two cores by taskset, as such a machine runs them, while
+other simulations used the remaining six cores. b0acae0 is the code of this revision: it bisects
+wmargin in five steps instead of six and leaves the offset samples at slow and sf_cold to
+`make saoffset-corners`.
+
+| Bench | 21fa7ba (min) | b0acae0 (min) |
+|---|---|---|
+| pattern | 74.1 | 78.3 |
+| trim | 29.8 | 39.9 |
+| model | 20.4 | 25.1 |
+| wmargin | 20.4 | 20.4 |
+| timing | 9.1 | 11.4 |
+| saoffset | 14.7 | 10.5 |
+| vmin | 5.2 | 7.1 |
+| nbl | 6.7 | 7.0 |
+| decode | 3.9 | 5.1 |
+| wcode | 3.2 | 4.4 |
+| faults (reruns of the planted faults) | 3.4 | 4.4 |
+| access | 3.2 | 3.9 |
+| power | 2.3 | 2.9 |
+| leakage | 1.1 | 1.5 |
+| hold | 1.2 | 1.5 |
+| rsnm | 0.5 | 0.5 |
+| colnbl | 0.1 | 0.2 |
+| everything else (Python, Icarus, the flow, KLayout, extraction) | 3.2 | 3.4 |
+| total CPU | 202.8 | 227.4 |
+| wall time | 102.7 | 114.9 |
+
+Both runs ended SIGNOFF OPEN for sram64x4 (only the rows in signoff/pending fail) and SIGNOFF PASS
+for wcol, within CI's 120 minutes. Neither meets the aim of 200 minutes of CPU. The second run
+had more simulations running beside it, and every bench took more CPU than in the first, the
+pattern 6% more a corner, although its deck had not changed. Runs that share the memory bandwidth
+and caches take more CPU than runs alone: on all eight cores a clean-clone run of 21fa7ba took
+36.0 min of wall time and 256.5 min of CPU, and the nbl bench's run at typical took 94 s there
+against 58 s alone. The pattern's five corners, the 30-sample benches (trim, wmargin, saoffset) and
+the model's five block sets take about three quarters of the run.
 
 ## Timing
 

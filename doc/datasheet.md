@@ -92,7 +92,7 @@ opposite data in the same column.
 | Figure | Limit | Value | Source | Corners |
 |---|---|---|---|---|
 | Checkerboard and inverse, read back | 128 bits | 128 at every corner | extracted, pattern bench | all five |
-| Write margin, mean less 3 sigma, 30 samples | at least 50 mV | 307.0 mV (mean 340.3, sigma 11.1) | extracted, wmargin bench | slow |
+| Write margin, mean less 3 sigma, 30 samples | at least 50 mV | 306.9 mV (mean 338.7, sigma 10.6) | extracted, wmargin bench | slow |
 | Undershoot at the far cell, top code | at least 120 mV | 143.7 (slow) to 195.5 mV (fast) | extracted, nbl bench | all five |
 | Undershoot at the mux end, top code | at most 300 mV | 208.5 mV (-40 C), 195.5 mV (125 C); NBL itself 279.5 mV | extracted, nbl bench | fast |
 | Undershoot rise from code to code | at least 1 mV | 18.4 mV at the least (slow) | extracted, nbl bench | all five |

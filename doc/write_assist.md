@@ -59,11 +59,11 @@ The margin at slow with the production code (5), from the wmargin bench's 30 fix
 
 | Figure | Value (mV) |
 |---|---|
-| Mean | 340.3 |
-| Sigma | 11.1 |
-| Mean less 3 sigma | 307.0 |
+| Mean | 338.7 |
+| Sigma | 10.6 |
+| Mean less 3 sigma | 306.9 |
 
-The locked minimum is 50 mV. The bisection runs from 0.20 to 0.456 V in six steps (4 mV), a window that holds every sample with room on both sides; a sample outside it stops the deck. With the 0.6 um clamp the same row gave 243.2 mV. At slow with nominal devices and VREF at VSS, the far cell flips before BOOST rises, so the assist plays no part in that write. It matters only once VREF is high enough to slow the write past the start of the boost, which is what the margin measures.
+The locked minimum is 50 mV. The bisection runs from 0.26 to 0.42 V in five steps (5 mV), a window that holds every sample (315 to 355 mV) with room on both sides; a sample outside it stops the deck. With the 0.6 um clamp the same row gave 243.2 mV. At slow with nominal devices and VREF at VSS, the far cell flips before BOOST rises, so the assist plays no part in that write. It matters only once VREF is high enough to slow the write past the start of the boost, which is what the margin measures.
 
 ### Gain of the assist
 
@@ -102,7 +102,7 @@ The trim bench measures, at slow on the extracted column, the nominal write marg
 
 Every code writes at least as well as the one below it, by 9.4 mV at the least (own row margin_by_code). The first cut had code 1 9.4 mV below code 0.
 
-The sigma at code 0 is 19.9 mV about a mean of 256.3 mV, larger than wmargin's 11.1 mV at code 5, and the model uses it for every code, which is the cautious choice. A code passes on the model when its nominal margin less 3 sigma is above the write reference. At the reference of the array (VSS) code 0 passes with about 199 mV to spare, because the cell writes with no assist at every corner (doc/bitcell.md).
+The sigma at code 0 is 19.9 mV about a mean of 256.3 mV, larger than wmargin's 10.6 mV at code 5, and the model uses it for every code, which is the cautious choice. A code passes on the model when its nominal margin less 3 sigma is above the write reference. At the reference of the array (VSS) code 0 passes with about 199 mV to spare, because the cell writes with no assist at every corner (doc/bitcell.md).
 
 The guard step is G codes, the fewest that add at least 50 mV of margin at slow from every code where they fit. Four codes add only 46.9 mV from code 2, so G is five. The controller picks 0 + 5 = 5, the code in benches/trim_code.inc that every transistor bench runs (trim_code, 0 codes off), and code 5 holds 280.2 mV at mean less 3 sigma (own row pick_margin). A first pass at 3 or above leaves no room for a full guard step below code 7, and the controller flags that case.
 
