@@ -107,12 +107,13 @@ writetrip: gds
 	  $(SIGNOFF) sim signoff/sram64x4.toml writetrip_dynamic --corner sf_cold --at temp=125 --at vdd=$$vdd --samples 0 || exit 1; \
 	done
 
-# The trim at a supply between the shifted far cell's write Vmins, where code 0 fails, at slow
+# The sense amplifier's offset samples at the two corners that CI leaves out
 .PHONY: saoffset-corners
 saoffset-corners: gds
 	$(SIGNOFF) sim sweeps/sweeps.toml saoffset --corner slow --out build/saoffset_slow
 	$(SIGNOFF) sim sweeps/sweeps.toml saoffset --corner sf_cold --out build/saoffset_sf_cold
 
+# The trim at a supply between the shifted far cell's write Vmins, where code 0 fails, at slow
 .PHONY: trim-low
 trim-low: gds
 	$(SIGNOFF) sim sweeps/sweeps.toml trim_low --corner slow --samples 0 --out build/trim_low

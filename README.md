@@ -100,7 +100,7 @@ Our own rows:
 | assist_gain_ratio | at least 0.7 | 0.718 (103.1 mV of margin for 143.7 mV of undershoot) | wcode | slow |
 | vmin_code0_mv, vmin_code7_mv | at most 1080 mV | 672.2 and 616.7 mV | vmin | slow |
 | vmin_gain_mv (stretch) | at least 100 mV | 55.5 mV, unmet | vmin | slow |
-| sa_offset_sigma | at most 33 mV | 27.4 (typical), 28.0 (fs_hot), 30.7 mV (fast); slow 24.6 and sf_cold 25.7 by `make saoffset-corners` | saoffset | typical, fast, fs_hot |
+| sa_offset_sigma | at most 33 mV | 27.4 (typical), 28.0 (fs_hot), 30.7 mV (fast); slow 24.6 and sf_cold 25.6 by `make saoffset-corners` | saoffset | typical, fast, fs_hot |
 | sa_delay | at most 600 ps | 248.7 (fast) to 526.7 ps (slow) | saoffset | all five |
 | sa_hold | 1 | 1 | saoffset | all five |
 | read_split | at least 200 mV | 728.0 mV (slow) to 1273.0 mV (fast) | access | all five |
