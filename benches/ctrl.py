@@ -8,23 +8,24 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CASES_DIR = "tests/cases/ctrl"
 SOURCES = ["rtl/trimctl.sv", "model/sram64x4_model.sv"]
-GUARD = 5
 
-# name, parameter file, guard, scenario, expected first pass (None: no code passes), cell
+# name, parameter file, scenario, expected first pass (None: no code passes), cell
 CASES = [
-    ("first_pass_0", "first_pass_0", GUARD, "plain", 0, "strong cell"),
-    ("first_pass_2", "first_pass_2", GUARD, "plain", 2, "weaker cell, guard just fits"),
-    ("first_pass_3", "first_pass_3", GUARD, "plain", 3, "weaker cell, no full guard"),
-    ("first_pass_7", "first_pass_7", GUARD, "plain", 7, "much weaker cell"),
-    ("no_pass", "no_pass", GUARD, "plain", None, "weakest cell, no code passes"),
-    ("weak_cell", "weak_cell", GUARD, "preload", 2, "one cell hard to write to 1, checkerboard preloaded"),
-    ("reset_mid_trim", "first_pass_3", GUARD, "reset_mid", 3, "weaker cell, reset during code 1"),
-    ("guard_2", "first_pass_3", 2, "plain", 3, "weaker cell, guard of two codes"),
+    ("first_pass_0", "first_pass_0", "plain", 0, "strong cell"),
+    ("first_pass_2", "first_pass_2", "plain", 2, "weaker cell"),
+    ("first_pass_3", "first_pass_3", "plain", 3, "weaker cell"),
+    ("first_pass_6", "first_pass_6", "plain", 6, "much weaker cell, the guard step reaches code 7"),
+    ("first_pass_7", "first_pass_7", "plain", 7, "much weaker cell, no room for the guard step"),
+    ("no_pass", "no_pass", "plain", None, "weakest cell, no code passes"),
+    ("weak_cell", "weak_cell", "preload", 2, "one cell hard to write to 1, checkerboard preloaded"),
+    ("reset_mid_trim", "first_pass_3", "reset_mid", 3, "weaker cell, reset during code 1"),
 ]
 RESET_CASE = "first_pass_3"
 
 CHECKS = re.compile(r"^checks passed (\d+) failed (\d+)\s*$", re.M)
 RESET = re.compile(r"^reset checks (\d+) unknown outputs (\d+)\s*$", re.M)
+GUARD_CHECKS = ("code", "no_guard")
+GUARD_LINE = re.compile(r"^check (\S+)\s+(pass|FAIL)\b", re.M)
 
 
 # LOG PARSING
@@ -48,6 +49,19 @@ def parse_reset(text):
     return checks, unknown
 
 
+def parse_guard_miss(text):
+    """1 when the case's code or no_guard check failed, or the trim never finished; 0 otherwise."""
+    verdicts = {}
+    for name, verdict in GUARD_LINE.findall(text):
+        verdicts.setdefault(name, []).append(verdict)
+    if verdicts.get("finished") == ["FAIL"]:
+        return 1
+    for name in GUARD_CHECKS:
+        if len(verdicts.get(name, [])) != 1:
+            raise ValueError(f"expected one '{name}' check, found {len(verdicts.get(name, []))}")
+    return int(any(verdicts[name] == ["FAIL"] for name in GUARD_CHECKS))
+
+
 # RUNS
 def run(command, log):
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
@@ -58,12 +72,9 @@ def run(command, log):
     return result.stdout
 
 
-def compile_bench(work, top, guard=None):
-    output = work / f"{top}{'' if guard is None else f'_g{guard}'}.vvp"
-    command = ["iverilog", "-g2012", "-I", "tb", "-o", str(output), "-s", top]
-    if guard is not None:
-        command += ["-P", f"{top}.G={guard}"]
-    command += [f"tb/{top}.sv"] + SOURCES
+def compile_bench(work, top):
+    output = work / f"{top}.vvp"
+    command = ["iverilog", "-g2012", "-I", "tb", "-o", str(output), "-s", top, f"tb/{top}.sv"] + SOURCES
     run(command, output.with_suffix(".compile.log"))
     return output
 
@@ -79,22 +90,20 @@ def main():
     work = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "ctrl").resolve()
     work.mkdir(parents=True, exist_ok=True)
 
-    benches = {}
-    for guard in sorted({case[2] for case in CASES}):
-        benches[guard] = compile_bench(work, "trimctl_tb", guard)
+    bench = compile_bench(work, "trimctl_tb")
     reset_bench = compile_bench(work, "trimctl_reset_tb")
 
-    passed = failed = 0
-    for name, params, guard, scenario, first_pass, cell in CASES:
+    passed = failed = guard_misses = 0
+    for name, params, scenario, first_pass, cell in CASES:
         expected = -1 if first_pass is None else first_pass
-        output = run(["vvp", "-n", str(benches[guard]), f"+sram64x4_params={params_of(params)}",
+        output = run(["vvp", "-n", str(bench), f"+sram64x4_params={params_of(params)}",
                       f"+case={name}", f"+scenario={scenario}", f"+first_pass={expected}"],
                      work / f"{name}.log")
         case_passed, case_failed = parse_checks(output)
         passed += case_passed
         failed += case_failed
-        print(f"case {name} ({cell}, {params}.params, guard {guard}): "
-              f"{case_passed} checks passed, {case_failed} failed")
+        guard_misses += parse_guard_miss(output)
+        print(f"case {name} ({cell}, {params}.params): {case_passed} checks passed, {case_failed} failed")
         for line in output.splitlines():
             if " FAIL " in line or line.startswith("monitor:"):
                 print("  " + line)
@@ -113,6 +122,7 @@ def main():
 
     print(f"reset_unknown_outputs = {unknown}")
     print(f"failed_checks = {failed}")
+    print(f"guard_misses = {guard_misses}")
     print(f"passed_checks = {passed}")
 
 

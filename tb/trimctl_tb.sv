@@ -2,7 +2,6 @@ module trimctl_tb;
   timeunit 1ns;
   timeprecision 1ps;
 
-  parameter int G = 5;
   localparam real CLOCK_NS = 20.0;          // 50 MHz unless the macro needs a longer cycle
   localparam real OUTPUT_DELAY_NS = 0.1;    // flip-flop clock to output, covers the macro's hold
   localparam int  ACCESSES_PER_CODE = 3 * 128;
@@ -31,7 +30,7 @@ module trimctl_tb;
   logic [3:0] d;
   logic [2:0] trim, code, first_pass;
 
-  trimctl #(.G(G)) dut (.*);
+  trimctl dut (.*);
 
   // MACRO PINS
   // The bench owns the pins while it preloads the array, the controller otherwise.
@@ -142,9 +141,10 @@ module trimctl_tb;
     if (expect_first_pass < 0) begin
       want_first = 7; want_code = 7; want_no_guard = 1; want_no_pass = 1; want_codes = 8;
     end else begin
+      // one guard step is one code, and a first pass at 7 leaves no room for it
       want_first = expect_first_pass;
-      want_code = expect_first_pass + G > 7 ? 7 : expect_first_pass + G;
-      want_no_guard = expect_first_pass + G > 7;
+      want_code = expect_first_pass == 7 ? 7 : expect_first_pass + 1;
+      want_no_guard = expect_first_pass == 7;
       want_no_pass = 0;
       want_codes = expect_first_pass + 1;
     end
@@ -191,7 +191,7 @@ module trimctl_tb;
     read_params(params);
     vdd = vdd_v;
     period_ns = CLOCK_NS > min_cycle_ns ? CLOCK_NS : min_cycle_ns;
-    $display("case %s, guard %0d codes, VDD %.3f V, clock %.1f ns", case_name, G, vdd, period_ns);
+    $display("case %s, VDD %.3f V, clock %.1f ns", case_name, vdd, period_ns);
     check("clock", period_ns >= min_cycle_ns && period_ns / 2 >= min_high_ns && period_ns / 2 >= min_low_ns
           && clk_wlen_ns + wlen_sae_ns + sae_q_ns + OUTPUT_DELAY_NS < period_ns,
           $sformatf("period %.2f ns against min_cycle %.2f, phases %.2f and %.2f, CLK to Q %.2f", period_ns,

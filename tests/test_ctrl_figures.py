@@ -56,6 +56,41 @@ def test_reset_log_garbled_missing_or_empty(text):
         ctrl.parse_reset(text)
 
 
+def test_guard_miss_known_answer():
+    assert ctrl.parse_guard_miss((CASES / "bench_first_pass_3.log").read_text()) == 0
+
+
+@pytest.mark.parametrize("failing", ["code", "no_guard"])
+def test_guard_miss_from_either_check(failing):
+    lines = {"code": "check code           pass  got 4, expected 4",
+             "no_guard": "check no_guard       pass  got 0, expected 0"}
+    lines[failing] = lines[failing].replace(" pass ", " FAIL ")
+    for order in (("code", "no_guard"), ("no_guard", "code")):
+        text = "check finished       pass  done\n" + "\n".join(lines[name] for name in order) + "\n"
+        assert ctrl.parse_guard_miss(text) == 1
+
+
+def test_guard_miss_when_the_trim_never_finished():
+    assert ctrl.parse_guard_miss("check finished       FAIL  done within the longest trim\n") == 1
+
+
+@pytest.mark.parametrize("damage", ["no_code", "no_flag", "twice", "garbled", "empty"])
+def test_guard_miss_garbled_or_missing(damage):
+    text = (CASES / "bench_first_pass_3.log").read_text()
+    if damage == "no_code":
+        text = text.replace("check code ", "check cod ")
+    elif damage == "no_flag":
+        text = text.replace("check no_guard ", "")
+    elif damage == "twice":
+        text += "check code           pass  got 4, expected 4\n"
+    elif damage == "garbled":
+        text = text.replace("check code           pass", "check code           maybe")
+    elif damage == "empty":
+        text = ""
+    with pytest.raises(ValueError):
+        ctrl.parse_guard_miss(text)
+
+
 # ROUTING LOG
 
 def test_route_log_known_answer():
