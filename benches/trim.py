@@ -14,7 +14,6 @@ DECK = ROOT / "benches" / "trim_write.sp"
 CODES = range(8)
 SAMPLES = 30                 # the wmargin bench's seeds, 1 to 30
 WORKERS = 4                  # ngspice runs at once, one thread each
-GUARD_MV = 50.0              # write margin that the guard step must add
 NOMINAL_WINDOW = (0.12, 0.52)  # holds every code's margin at slow (about 0.26 to 0.36 V)
 NOMINAL_STEPS = 7            # 3.125 mV
 SAMPLE_HALF_WINDOW = 0.1     # about the nominal flip level of the sigma code
@@ -45,14 +44,6 @@ def mismatch_header(header, seed):
 
 
 # TRIM ARITHMETIC
-def guard_step(margins):
-    """Fewest codes G that add GUARD_MV of write margin from every code where they fit."""
-    for step in range(1, len(margins)):
-        if all(margins[code + step] - margins[code] >= GUARD_MV for code in range(len(margins) - step)):
-            return step
-    raise BenchError("no guard step adds the margin anywhere in the code range")
-
-
 def sigma(levels):
     """Sample standard deviation of the flip levels."""
     if len(levels) != SAMPLES:
@@ -79,13 +70,13 @@ def write_text(margins, spread, vdd, vref):
 PICK = ("picked_code", "first_pass", "no_guard", "no_pass")
 
 
-def pick(folder, parameters, guard, options=(), plusargs=()):
+def pick(folder, parameters, options=(), plusargs=()):
     """The controller's pick on the model in Icarus; options go to iverilog, plusargs to vvp."""
     folder.mkdir(parents=True, exist_ok=True)
     simulation = folder / "trim_top.vvp"
     sources = [ROOT / "rtl" / "trimctl.sv", ROOT / "model" / "sram64x4_model.sv", ROOT / "benches" / "trim_top.sv"]
-    built = subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "tb"), "-s", "trim_top", "-P", f"trim_top.G={guard}",
-                            *options, "-o", str(simulation)] + [str(source) for source in sources],
+    built = subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "tb"), "-s", "trim_top", *options,
+                            "-o", str(simulation)] + [str(source) for source in sources],
                            capture_output=True, text=True)
     (folder / "compile.log").write_text(built.stdout + built.stderr)
     if built.returncode != 0:
@@ -132,12 +123,11 @@ def main():
     values, _ = characterise(runner, ROOT / "benches" / "timing.sp")
     levels = list(sampled)
     spread = sigma(levels)
-    guard = guard_step(margins)
 
     # PICK ON THE MODEL
     parameters = work / "production.params"
     parameters.write_text(parameter_text(values, corner) + write_text(margins, spread, vdd, 0.0))
-    picked = pick(work / "icarus_production", parameters, guard)
+    picked = pick(work / "icarus_production", parameters)
     pool.shutdown()
 
     production = picked["picked_code"]
@@ -146,7 +136,6 @@ def main():
     print(f"margin_step_mv = {min(b - a for a, b in zip(margins, margins[1:])):.2f}")
     print(f"sigma_mv = {spread:.2f}")
     print(f"sigma_mean_mv = {statistics.mean(levels):.2f}")
-    print(f"guard_codes = {guard}")
     print(f"first_pass = {picked['first_pass']}")
     print(f"picked_code = {production}")
     print(f"code_offset = {abs(production - production_code(ROOT / 'benches' / 'trim_code.inc'))}")

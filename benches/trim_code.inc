@@ -1,5 +1,5 @@
 * PRODUCTION TRIM CODE
-* The first code that writes at slow is 0, and the guard step is five codes, the fewest that add
-* 50 mV of write margin at slow from every code where they fit.
-.param trim_code=5
+* The controller's pick on the model at slow, 1.08 V, -40 C: the first passing code there is 0, and
+* the guard step adds one code.
+.param trim_code=1
 .param trim2={floor(trim_code/4)} trim1={floor(trim_code/2)-2*floor(trim_code/4)} trim0={trim_code-2*floor(trim_code/2)}

@@ -25,7 +25,6 @@ CHECK_STEPS = 7                      # 1.56 mV
 SENSITIVITY_SIGMAS = 2               # each parameter moved by +-2 sigma for its central difference
 SENSITIVITY_WINDOW = 0.08            # V either side of the nominal flip level of the sigma code
 SENSITIVITY_STEPS = 8                # 0.625 mV, about 0.16 mV on a one-sigma sensitivity
-GUARD = 5                            # the production guard step, from the trim bench at 1.08 V
 CLOCK_NS = 400.0                     # longer than the write at the low supply (vmin bench window)
 
 
@@ -149,7 +148,7 @@ def main():
     parameters = work / "low.params"
     parameters.write_text(parameter_text(parameters_values, os.environ.get("SIGNOFF_CORNER", "slow"))
                           + trim.write_text(margins, spread, supply, 0.0))
-    picked = trim.pick(work / "icarus_low", parameters, GUARD,
+    picked = trim.pick(work / "icarus_low", parameters,
                        [f"-Ptrim_top.CLOCK_NS={CLOCK_NS}", f"-Ptrim_top.OUTPUT_DELAY_NS={CLOCK_NS / 2}"],
                        [f"+write_vdd={supply:.6g}"])
     first = picked["first_pass"]

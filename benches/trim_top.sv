@@ -3,7 +3,6 @@ module trim_top;
   timeunit 1ns;
   timeprecision 1ps;
 
-  parameter int G = 5;
   parameter real CLOCK_NS = 20.0;           // 50 MHz, the power row's clock
   parameter real OUTPUT_DELAY_NS = 0.1;     // flip-flop clock to output
   localparam int  TIMEOUT_CYCLES = 8 * (3 * 128 + 8) + 100;
@@ -21,7 +20,7 @@ module trim_top;
   real        vdd, leak_ua;
   real        read_vdd, write_vdd;
 
-  trimctl #(.G(G)) controller (.*);
+  trimctl controller (.*);
 
   assign #(OUTPUT_DELAY_NS) macro_cen  = cen;
   assign #(OUTPUT_DELAY_NS) macro_wen  = wen;

@@ -32,10 +32,10 @@ set steps = 5
 * BISECTION
 * The write low moves up with VREF, through the clamp and the pull-down alike. A write
 * counts when the far cell has flipped by the end of the run, well after precharge returns.
-* The window holds the production code's samples (about 0.32 to 0.36 V at slow) with room on both
+* The window holds the production code's samples (about 0.22 to 0.31 V at slow) with room on both
 * sides; a sample outside it stops the deck. Five steps resolve 5 mV.
-set low = 0.26
-set high = 0.42
+set low = 0.20
+set high = 0.36
 repeat $steps
   let middle = ($low + $high)/2
   set middle = "$&middle"
@@ -52,11 +52,11 @@ repeat $steps
   end
 end
 
-if $low = 0.26
+if $low = 0.20
   echo "error: the far cell was not written at any VREF"
   quit 1
 end
-if $high = 0.42
+if $high = 0.36
   echo "error: the far cell was written at every VREF"
   quit 1
 end

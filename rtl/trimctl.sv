@@ -1,5 +1,5 @@
-// Trim controller that steps the boost code up to the first one at which the checkerboard holds.
-module trimctl #(parameter int G = 5) (
+// Trim controller that steps the boost code up to the first one at which the checkerboard holds, and reports the next one.
+module trimctl (
   input  logic       clk, rst_n, start,
   input  logic [3:0] q,
   output logic       cen, wen,
@@ -34,13 +34,12 @@ module trimctl #(parameter int G = 5) (
   endfunction
 
   // GUARD
-  logic [4:0] guarded;
+  // One guard step is one code; a first pass at 7 has no room for it.
   logic       guard_short;
   logic [2:0] guarded_code;
 
-  assign guarded      = {2'b00, trial} + 5'(G);
-  assign guard_short  = guarded > 5'd7;
-  assign guarded_code = guard_short ? 3'd7 : guarded[2:0];
+  assign guard_short  = trial == 3'd7;
+  assign guarded_code = guard_short ? 3'd7 : trial + 3'd1;
 
   // SEQUENCE
   always_ff @(posedge clk or negedge rst_n) begin

@@ -66,21 +66,6 @@ def test_write_keys_of_the_parameter_file():
     assert "write_margin_mv 1.08 7 302.5\n" in text
 
 
-def test_guard_step_of_the_drawn_column():
-    # four codes add 43.8 mV from code 0, five add at least 53.1 mV from every code
-    assert trim.guard_step(MARGINS) == 5
-
-
-def test_guard_step_with_doubled_steps_halves():
-    doubled = [MARGINS[0] + 2 * (margin - MARGINS[0]) for margin in MARGINS]
-    assert trim.guard_step(doubled) == 3
-
-
-def test_guard_step_out_of_range_fails():
-    with pytest.raises(trim.BenchError):
-        trim.guard_step([200.0 + code for code in range(8)])
-
-
 def test_sigma_of_a_known_set():
     levels = [100.0, 110.0] * 15
     assert trim.sigma(levels) == pytest.approx(5.085, abs=0.001)
