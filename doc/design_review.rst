@@ -452,3 +452,9 @@ which come later. Each of them says so and stands in no row yet.
        fired from the data line lowered the gain ratio to 0.60 to 0.65, and the six-stage plate
        chain alone takes 4.9 ns at 0.7 V. The nominal cell still flips before the plates fall.
      - vmin_code0_mv, vmin_code7_mv, vmin_gain_mv (vmin bench)
+   * - T1
+     - The controller added five codes, not the specified one guard step.
+     - minor
+     - It adds one code, saturated at 7, with no_guard only for a first pass of 7, which replaces
+       the G of R26.
+     - guard_one_code, controller_bench, trim_code

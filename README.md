@@ -53,7 +53,7 @@ about 2,070 um2.
 ## Results
 
 Every figure below comes from `signoff run` on the two configurations, as `make test` makes it,
-with the production trim code 5, unless the row names a make target. In signoff/sram64x4.toml
+with the production trim code 1, unless the row names a make target. In signoff/sram64x4.toml
 (kind models) the write column is drawn and extracted (capacitance only) in every bench that
 holds it: pattern, nbl, wmargin, wcode, vmin, access, power, timing, model and trim, while the rest
 of the macro is its schematic; signoff prints those rows as met "on the schematic" because most of
@@ -64,18 +64,18 @@ the netlist is. signoff/wcol.toml (kind analog) judges the drawn column alone. M
 |---|---|---|---|---|---|---|
 | function_typical | 128 bits | 128 | pattern | typical | wcol extracted | met |
 | function_corners | 128 bits | 128 at every corner | pattern | all five | wcol extracted | met |
-| write_margin | at least 50 mV, mean less 3 sigma | 306.9 mV (mean 338.7, sigma 10.6) | wmargin | slow | wcol extracted | met |
+| write_margin | at least 50 mV, mean less 3 sigma | 216.2 mV (mean 277.8, sigma 20.5) | wmargin | slow | wcol extracted | met |
 | undershoot_top | at least 120 mV at the far cell | 143.7 (slow) to 195.5 mV (fast) | nbl | all five | wcol extracted | met |
 | undershoot_top_fast | at most 300 mV at the mux end | 208.5 mV (-40 C), 195.5 mV (125 C) | nbl | fast | wcol extracted | met |
 | undershoot_monotonic | at least 1 mV a code | 18.4 mV (slow) | nbl | all five | wcol extracted | met |
 | write_disturb | 0 cells | 0 | nbl | all five | wcol extracted | met |
 | read_snm | at least 70 mV, mean less 3 sigma | 91.2 (fs_hot), 98.1 (fast), 164.2 (typical), 190.0 (sf_cold), 190.6 mV (slow) | rsnm | all five | schematic (one cell) | met |
 | read_access | at most 4 ns | 1.53 ns (-40 C), 1.98 ns (125 C) | access | slow | wcol extracted | met |
-| power | at most 200 uW | 90.2 uW | power | typical | wcol extracted | met |
+| power | at most 200 uW | 87.3 uW | power | typical | wcol extracted | met |
 | leakage (stretch) | at most 2 uA | 1.51 uA nominal; 1.63 to 1.76 uA with every cell's own mismatch | leakage | fast | schematic (array) | met |
 | drawn_undershoot_top | at least 120 mV | 142.0 (slow) to 195.3 mV | colnbl | all five | wcol extracted, alone | met |
 | model_access | at most 15% | 0.004 to 0.18% | model | all five | model against wcol extracted | met |
-| trim_code | 0 codes | 0 (the controller picks code 5 on the model) | trim | slow | model, margins from wcol extracted | met |
+| trim_code | 0 codes | 0 (the controller picks code 1 on the model) | trim | slow | model, margins from wcol extracted | met |
 | controller_bench | 0 checks failed | 0 | ctrl | no corner | model | met |
 | controller_bench_ran | at least 1 check | 80 | ctrl | no corner | model | met |
 | controller_reset | 0 unknown outputs | 0 | ctrl (reset test in Icarus) | no corner | RTL | met |
@@ -115,7 +115,8 @@ Our own rows:
 | timing_min_cycle | at most 10 ns | 5.906 (slow), 4.688 ns (fast) | timing | slow, fast |
 | timing_clk_q | at most 5 ns | 2.650 (slow), 1.676 ns (fast) | timing | slow, fast |
 | margin_by_code | at least 0 mV | 9.4 mV | trim | slow |
-| pick_margin | at least 50 mV | 280.2 mV | trim | slow |
+| pick_margin | at least 50 mV | 223.1 mV | trim | slow |
+| guard_one_code | 0 cases | 0 of 8 | ctrl | no corner |
 | code_one_case | 4 codes | 4 | wcode | slow |
 | code_zero_level | 4 codes | 4 | wcode | slow |
 | leakage_mismatch (stretch) | at most 2 uA, each of 10 samples | 1.632 to 1.763 uA | leakage | fast |
@@ -140,12 +141,12 @@ unmet at 55.5 mV against its 100 mV goal.
 ### Trim code
 
 The trim bench measures at slow, on the extracted column, the nominal write margin of every code
-(258.8 mV at code 0 to 361.9 mV at code 7) and the sigma of the far cell's flip level over 30
-fixed-seed samples at code 0 (19.9 mV). A code passes on the model when the cell at mean less 3
+(257.5 mV at code 0 to 360.6 mV at code 7) and the sigma of the far cell's flip level over 30
+fixed-seed samples at code 0 (19.8 mV). A code passes on the model when the cell at mean less 3
 sigma flips. The cell writes with no assist at every corner (doc/bitcell.md), so the first passing
-code at slow is 0. The guard step is the fewest codes that add 50 mV of write margin at slow from
-every code where they fit: four codes add only 46.9 mV from code 2, so G is 5, and the controller
-picks code 5 on the model, the code in benches/trim_code.inc that every transistor bench runs.
+code at slow is 0. The controller adds one guard step of one code and picks code 1 on the model,
+the code in benches/trim_code.inc that every transistor bench runs. Code 1 keeps 223.1 mV at mean
+less 3 sigma on the model's figures, and the wmargin bench's own 30 samples at code 1 give 216.2 mV.
 
 `make trim-low` shows the pick deciding: halfway between the write Vmins of a far cell shifted to
 mean less 3 sigma (644.4 mV at slow), the controller writing at that supply and reading at 1.08 V
@@ -159,7 +160,7 @@ Trim at a low supply).
 
 The vmin bench shifts the far cell to mean less 3 sigma of its write from the kit's per-device
 mismatch figures (kit sigma of the static trip 26.2 mV; the shift costs the dynamic flip level
-62.5 mV at 1.08 V, 3.1 times the trim bench's sampled 19.9 mV) and bisects the lowest supply at
+62.5 mV at 1.08 V, 3.2 times the trim bench's sampled 19.8 mV) and bisects the lowest supply at
 which it still writes at slow, -40 C, with VREF at VSS: 672.2 mV at code 0 and 616.7 mV at code 7.
 The assist buys 55.5 mV of write Vmin, against a stretch goal of 100 mV. Below both Vmins the cell
 fails first, not the timing. `make vmin-sweep` gives the margin against supply for the datasheet's
@@ -186,9 +187,11 @@ benches feed was met at every crossing except our own hold_time, which is unmet 
 CI's CPU time is measured in clean-clone runs of `.ci/run` with an empty HOME and ../shared
 beside the clone, with every ngspice run's CPU time logged. A later CI machine may have only two
 cores, so the runs below were held to two cores by taskset, as such a machine runs them, while
-other simulations used the remaining six cores. b0acae0 is the code of this revision: it bisects
-wmargin in five steps instead of six and leaves the offset samples at slow and sf_cold to
-`make saoffset-corners`.
+other simulations used the remaining six cores. Both are of earlier code. b0acae0 bisects wmargin
+in five steps instead of six and leaves the offset samples at slow and sf_cold to
+`make saoffset-corners`, as this revision does. This revision runs the benches at trim code 1
+instead of 5 and moves the window of the wmargin bisection, with the same number of runs, and no
+two-core run was made of it.
 
 | Bench | 21fa7ba (min) | b0acae0 (min) |
 |---|---|---|
@@ -220,7 +223,9 @@ pattern 6% more a corner, although its deck had not changed. Runs that share the
 and caches take more CPU than runs alone: on all eight cores a clean-clone run of 21fa7ba took
 36.0 min of wall time and 256.5 min of CPU, and the nbl bench's run at typical took 94 s there
 against 58 s alone. The pattern's five corners, the 30-sample benches (trim, wmargin, saoffset) and
-the model's five block sets take about three quarters of the run.
+the model's five block sets take about three quarters of the run. The clean-clone run of this
+revision on all eight cores, with `make trim-low` running beside it for its first 9 minutes, took
+41.5 min of wall time and 287.8 min of CPU, and ended with the same verdicts.
 
 ## Timing
 

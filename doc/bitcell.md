@@ -10,7 +10,7 @@ The cell is a 6T latch of two half cells (`bitcell_half`, an inverter and its ac
 
 Junction areas and perimeters come from W and a 0.34 um source/drain extension. All widths and lengths are on the 5 nm grid and fit a cell of about 3 x 4.5 um under ordinary logic rules.
 
-We chose the cell from a write-trip sweep over nine candidates, then checked read stability with mismatch and standby leakage at fast. With these sizes the cell writes with no assist at every point of the sweep, so the trim at slow picks code 0, and the production code (the first pass plus a guard step of five codes, see Write assist, Trim code) writes everywhere.
+We chose the cell from a write-trip sweep over nine candidates, then checked read stability with mismatch and standby leakage at fast. With these sizes the cell writes with no assist at every point of the sweep, so the trim at slow finds its first pass at code 0, and the production code (the first pass plus one guard step of one code, see Write assist, Trim code) writes everywhere.
 
 ## Benches
 
@@ -92,7 +92,7 @@ Lowest code that writes at each point (from the lower of the static and dynamic 
 | X50 | 0 | 4 at sf, 1.32 V, 125 C (1 at fast and at sf, 1.08 V, 125 C) | no | no |
 | X18, X13, X13-PD25, X13-PD20, X13-PU20, X13-PU30 | 0 | 0 | yes | yes |
 
-Every candidate but X50 writes with no assist at every point, with trips of at least +0.142 V against the 65 mV far-cell loss, so the first code at slow is 0 and the production code is 1 with one guard step or 2 with two. Both write everywhere. The production code is 2, with the guard of two codes (doc/write_assist.md). For the chosen cell at slow the mean less 3 sigma trip of +0.249 V leaves far more than the 50 mV write margin at code 0, so the trim bench's check (mean less 3 sigma holds 50 mV less the smallest step) also stops at code 0. X50 would need code 4 at sf, 1.32 V, 125 C, which neither guard choice reaches.
+Every candidate but X50 writes with no assist at every point, with trips of at least +0.142 V against the 65 mV far-cell loss, so the first code at slow is 0 and the production code is 1 with one guard step or 2 with two. Both write everywhere. The production code is 1, the first pass plus one guard step (Write assist, Trim code). For the chosen cell at slow the mean less 3 sigma trip of +0.249 V leaves far more than the 50 mV write margin at code 0, so the trim bench's check also stops at code 0. X50 would need code 4 at sf, 1.32 V, 125 C, which neither guard choice reaches.
 
 ## Read stability and leakage
 

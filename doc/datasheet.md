@@ -10,7 +10,7 @@ SystemVerilog model stands for the macro in chip-level simulation.
 Every figure below names its source: extracted (the drawn write column extracted, capacitance
 only, with the rest of the circuit as schematic), schematic, or model. Unless a row says otherwise
 the figure comes from `signoff run signoff/sram64x4.toml` as `make test` runs it, and is after trim,
-with the production code 5.
+with the production code 1.
 
 ## Operating range
 
@@ -92,23 +92,23 @@ opposite data in the same column.
 | Figure | Limit | Value | Source | Corners |
 |---|---|---|---|---|
 | Checkerboard and inverse, read back | 128 bits | 128 at every corner | extracted, pattern bench | all five |
-| Write margin, mean less 3 sigma, 30 samples | at least 50 mV | 306.9 mV (mean 338.7, sigma 10.6) | extracted, wmargin bench | slow |
+| Write margin, mean less 3 sigma, 30 samples | at least 50 mV | 216.2 mV (mean 277.8, sigma 20.5) | extracted, wmargin bench | slow |
 | Undershoot at the far cell, top code | at least 120 mV | 143.7 (slow) to 195.5 mV (fast) | extracted, nbl bench | all five |
 | Undershoot at the mux end, top code | at most 300 mV | 208.5 mV (-40 C), 195.5 mV (125 C); NBL itself 279.5 mV | extracted, nbl bench | fast |
 | Undershoot rise from code to code | at least 1 mV | 18.4 mV at the least (slow) | extracted, nbl bench | all five |
 | Unselected cells flipped at the top code | 0 | 0 | extracted, nbl bench | all five |
 | Read static noise margin, mean less 3 sigma, 30 samples | at least 70 mV | 91.2 mV (fs_hot) to 190.6 mV (slow) | schematic, one cell | all five |
 | Word line at 50% to Q at 50% | at most 4 ns | 1.53 ns (-40 C), 1.98 ns (125 C) | extracted, access bench | slow |
-| Average power, write and read alternating at 50 MHz | at most 200 uW | 90.2 uW | extracted, power bench | typical |
+| Average power, write and read alternating at 50 MHz | at most 200 uW | 87.3 uW | extracted, power bench | typical |
 | Array standby leakage (stretch) | at most 2 uA | 1.51 uA nominal, 1.63 to 1.76 uA over 10 samples with every cell's own mismatch | schematic, leakage bench | fast |
 | Model access time against transistors | at most 15% | at most 0.18% | model and extracted, model bench | all five |
 | Controller's pick against the production code | 0 codes | 0 | model, trim bench | slow |
 | Drawn write column: far-cell undershoot, top code | at least 120 mV | 142.0 mV (slow) to 195.3 mV | extracted column alone, colnbl bench | all five |
 
-Every transistor figure above is after trim, at code 5. The write column is DRC and LVS clean with the kit's
+Every transistor figure above is after trim, at code 1. The write column is DRC and LVS clean with the kit's
 KLayout decks (signoff/wcol.toml). Before trim the macro runs at code 0, which writes at every
 corner as well (doc/bitcell.md). At slow the trim bench's 30 samples at code 0 give a flip level of
-256.3 mV mean and 19.9 mV sigma, so 196.5 mV at mean less 3 sigma before trim. No other row was
+254.6 mV mean and 19.8 mV sigma, so 195.2 mV at mean less 3 sigma before trim. No other row was
 run at code 0.
 
 ## Write assist
@@ -132,8 +132,8 @@ amplifier's offset, so reads are not specified there.
 
 ## Power and leakage
 
-The average supply current at typical with a write and a read alternating at 50 MHz gives 90.2 uW
-(power bench, extracted write column), 1.80 pJ an access. The array's standby current at fast is
+The average supply current at typical with a write and a read alternating at 50 MHz gives 87.3 uW
+(power bench, extracted write column), 1.75 pJ an access. The array's standby current at fast is
 1.51 uA with nominal devices; with every cell drawing its own mismatch it is 1.63 to 1.76 uA over
 ten fixed-seed samples, so the nominal figure reads about 12% low. The model gives 256 times one
 cell's standby current, which matches the leakage bench within 0.01% at each corner (model bench).
@@ -150,8 +150,8 @@ control, latches and sense amplifiers, which are not drawn.
 ## Trim
 
 The trim code sets how far the low-going bit line is pushed below VSS. A code passes when the cell
-at mean less 3 sigma flips, and the production code is the first passing code plus a guard step of
-G codes, the fewest that add 50 mV of write margin at slow from every code where they fit.
+at mean less 3 sigma flips, and the production code is the first passing code plus one guard step
+of one code.
 
 The trim bench measures, at slow and on the extracted column, the nominal write margin of every
 code and the sigma of the flip level over 30 fixed-seed samples at code 0. It writes them into the
@@ -159,16 +159,18 @@ model's parameter file and runs the controller around the model in Icarus.
 
 | Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| Nominal margin (mV) | 258.8 | 280.6 | 299.4 | 315.0 | 330.6 | 340.0 | 352.5 | 361.9 |
+| Nominal margin (mV) | 257.5 | 282.5 | 301.3 | 316.9 | 329.4 | 341.9 | 351.3 | 360.6 |
 
-With a sigma of 19.9 mV, G is 5 (four codes add only 46.9 mV from code 2), the first pass is code 0
-and the controller picks code 5, the code that every transistor bench runs. At 644.4 mV, halfway
-between the shifted far cell's write Vmins, code 0 fails and the pick decides: writing at that supply
-and reading at 1.08 V, the controller's first pass on the model is code 6, while the shifted cell on
-the transistors writes from code 5, so the model is cautious by one code there (`make trim-low`,
-doc/write_assist.md).
+With a sigma of 19.8 mV the first pass is code 0, and the controller picks code 1, the code that
+every transistor bench runs. Code 1 keeps 223.1 mV at mean less 3 sigma on these figures, and
+216.2 mV in the wmargin bench's own samples at code 1 (Figures of the specification).
 
-rtl/trimctl.sv has these ports (parameter G, default 5):
+At 644.4 mV, halfway between the shifted far cell's write Vmins, code 0 fails and the pick decides.
+Writing at that supply and reading at 1.08 V, the controller's first pass on the model is code 6
+and its pick code 7, while the shifted cell on the transistors writes from code 5, so the model is
+cautious by one code there (`make trim-low`, doc/write_assist.md).
+
+rtl/trimctl.sv has these ports:
 
 | Port | Direction | Function |
 |---|---|---|
@@ -178,16 +180,16 @@ rtl/trimctl.sv has these ports (parameter G, default 5):
 | q[3:0] | input | the macro's Q |
 | cen, wen, a[5:0], d[3:0], trim[2:0] | output | the macro's pins, each from a flip-flop |
 | busy, done | output | trim running; result valid, held until the next start |
-| code[2:0] | output | first passing code plus G, saturated at 7 |
+| code[2:0] | output | first passing code plus one, saturated at 7 |
 | first_pass[2:0] | output | first passing code (7 when none passes) |
-| no_guard | output | the first pass plus G is above 7 |
+| no_guard | output | the first pass is code 7, so no guard step fits |
 | no_pass | output | no code passes |
 
 In production, trimctl runs at the system clock with the macro's pins driven from its own
 flip-flops. It steps the code from 0 and, at each code, writes and reads back the inverse of the
 checkerboard, the checkerboard and the inverse again on all 64 words (0101 in even rows, 1010 in
-odd rows). It reports the first passing code plus G, saturated at 7, with a flag when the guard
-does not fit below 7 and one when no code passes. A full trim takes 8 x 384 accesses at most.
+odd rows). It reports the first passing code plus one, saturated at 7, with a flag when the first
+pass is code 7 and one when no code passes. A full trim takes 8 x 384 accesses at most.
 
 ## Model
 

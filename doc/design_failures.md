@@ -218,3 +218,19 @@ simulation of the schematic unless it says otherwise.
   at that supply fails outright on three samples of 30.
 - Fix: open. The model's sigma would have to be split into the cell's part and the column's, or
   the shifted die would have to carry the column's mismatch too. The rows stay in signoff/pending.
+
+## Trim controller added five codes of guard
+
+- Seen: the controller reported the first passing code plus a parameter G of 5, so on the model
+  at slow it picked code 5 for a first pass of 0, where the specification asks for the first pass
+  plus one guard step. With the controller bench expecting one code, 6 of its 8 cases missed:
+  first passes of 0, 2 and 3 gave 5, 7 and 7, and first passes of 3 and 6 raised no_guard.
+- Cause: the guard step had been taken as the fewest codes that add 50 mV of write margin at slow.
+  The controller bench, the trim bench, the planted fault guard_not_added and trim_code all took G
+  from that rule, so each checked the controller against itself, and no row compared the reported
+  code with the first pass plus one.
+- Fix: the controller adds one code, saturates at 7 and raises no_guard only for a first pass of
+  7. Our own row guard_one_code counts the controller bench cases that miss this, and a case with
+  its first pass at 6 was added. The production code is 1. The 50 mV never needed the extra
+  codes, because code 1 holds 216.2 mV at mean less 3 sigma in the wmargin bench's 30 samples at
+  slow (extracted column). The wmargin window moved down to 0.20 to 0.36 V to hold those samples.

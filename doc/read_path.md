@@ -65,24 +65,24 @@ Every figure is from `signoff run signoff/sram64x4.toml` with the write column e
 
 | Corner | Temp (C) | read_ns | split_mv | sae_ns | Read 1 (ns) | Read 0 (ns) |
 |---|---|---|---|---|---|---|
-| typical | 27 | 1.232 | 1143 | 0.899 | 1.227 | 1.232 |
-| slow | -40 | 1.529 | 727 | 0.960 | 1.526 | 1.529 |
-| slow | 125 | 1.979 | 999 | 1.433 | 1.971 | 1.979 |
-| fast | 125 | 1.171 | 1270 | 0.937 | 1.163 | 1.171 |
-| sf_cold | -40 | 1.283 | 778 | 0.843 | 1.266 | 1.283 |
-| fs_hot | 125 | 1.713 | 1051 | 1.290 | 1.713 | 1.713 |
+| typical | 27 | 1.236 | 1146 | 0.902 | 1.231 | 1.236 |
+| slow | -40 | 1.531 | 728 | 0.961 | 1.527 | 1.531 |
+| slow | 125 | 1.982 | 1001 | 1.436 | 1.976 | 1.982 |
+| fast | 125 | 1.172 | 1273 | 0.938 | 1.164 | 1.172 |
+| sf_cold | -40 | 1.286 | 782 | 0.847 | 1.269 | 1.286 |
+| fs_hot | 125 | 1.716 | 1053 | 1.293 | 1.716 | 1.716 |
 
 `read_errors` was 0 in every run. The locked access limit of 4 ns at slow holds with 2 ns to spare at 125 C and 2.5 ns at -40 C.
 
-The split is smallest at slow, -40 C, where the cell current is lowest and the sdelay chain is fastest. At 125 C the chain slows by 0.47 ns and the cell current falls less, so the split grows. The split needed at SAE, |mean| + 6 sigma + history of the sense amplifier's offset, is 150 to 197 mV over the five corners (Sense amplifier, Split needed at SAE). The smallest split, 727 mV, is more than three times the largest need. It was 824 mV on the first cut's schematic, before the column was drawn.
+The split is smallest at slow, -40 C, where the cell current is lowest and the sdelay chain is fastest. At 125 C the chain slows by 0.47 ns and the cell current falls less, so the split grows. The split needed at SAE, |mean| + 6 sigma + history of the sense amplifier's offset, is 150 to 197 mV over the five corners (Sense amplifier, Split needed at SAE). The smallest split, 728 mV, is more than three times the largest need. It was 824 mV on the first cut's schematic, before the column was drawn.
 
 ### power
 
 | Corner | avg_uw | write_pj | read_pj | reads_ok |
 |---|---|---|---|---|
-| typical | 88.5 | 2.18 | 1.36 | 2 |
+| typical | 87.3 | 2.11 | 1.38 | 2 |
 
-`write_pj` and `read_pj` are the energy from VDD in one 20 ns cycle, averaged over the two writes and the two reads. The average is 44% of the 200 uW limit. It was 74.7 uW at code 2 on the first cut's schematic; the production code is now 5, and the bank's plates swing five units in every write.
+`write_pj` and `read_pj` are the energy from VDD in one 20 ns cycle, averaged over the two writes and the two reads. The average is 44% of the 200 uW limit. It was 74.7 uW at code 2 on the first cut's schematic. The production code is now 1, so the bank's plates swing one unit in every write.
 
 ### decode
 

@@ -55,15 +55,15 @@ The drawn column puts about 53 fF on the pulled-down node at slow, against about
 
 ## Write margin
 
-The margin at slow with the production code (5), from the wmargin bench's 30 fixed-seed samples in the sign-off run, column extracted:
+The margin at slow with the production code (1), from the wmargin bench's 30 fixed-seed samples in the sign-off run, column extracted:
 
 | Figure | Value (mV) |
 |---|---|
-| Mean | 338.7 |
-| Sigma | 10.6 |
-| Mean less 3 sigma | 306.9 |
+| Mean | 277.8 |
+| Sigma | 20.5 |
+| Mean less 3 sigma | 216.2 |
 
-The locked minimum is 50 mV. The bisection runs from 0.26 to 0.42 V in five steps (5 mV), a window that holds every sample (315 to 355 mV) with room on both sides; a sample outside it stops the deck. With the 0.6 um clamp the same row gave 243.2 mV. At slow with nominal devices and VREF at VSS, the far cell flips before BOOST rises, so the assist plays no part in that write. It matters only once VREF is high enough to slow the write past the start of the boost, which is what the margin measures.
+The locked minimum is 50 mV. The bisection runs from 0.20 to 0.36 V in five steps (5 mV), a window that holds every sample (225 to 310 mV) with 25 mV of room below and 50 mV above; a sample outside it stops the deck. At slow with nominal devices and VREF at VSS, the far cell flips before BOOST rises, so the assist plays no part in that write. It matters only once VREF is high enough to slow the write past the start of the boost, which is what the margin measures.
 
 ### Gain of the assist
 
@@ -98,15 +98,15 @@ The trim bench measures, at slow on the extracted column, the nominal write marg
 
 | Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| Margin (mV) | 258.8 | 280.6 | 299.4 | 315.0 | 330.6 | 340.0 | 352.5 | 361.9 |
+| Margin (mV) | 257.5 | 282.5 | 301.3 | 316.9 | 329.4 | 341.9 | 351.3 | 360.6 |
 
 Every code writes at least as well as the one below it, by 9.4 mV at the least (own row margin_by_code). The first cut had code 1 9.4 mV below code 0.
 
-The sigma at code 0 is 19.9 mV about a mean of 256.3 mV, larger than wmargin's 10.6 mV at code 5, and the model uses it for every code, which is the cautious choice. A code passes on the model when its nominal margin less 3 sigma is above the write reference. At the reference of the array (VSS) code 0 passes with about 199 mV to spare, because the cell writes with no assist at every corner (doc/bitcell.md).
+The sigma at code 0 is 19.8 mV about a mean of 254.6 mV, close to wmargin's 20.5 mV at code 1, and the model uses it for every code. A code passes on the model when its nominal margin less 3 sigma is above the write reference. At the reference of the array (VSS) code 0 passes with about 199 mV to spare, because the cell writes with no assist at every corner (doc/bitcell.md).
 
-The guard step is G codes, the fewest that add at least 50 mV of margin at slow from every code where they fit. Four codes add only 46.9 mV from code 2, so G is five. The controller picks 0 + 5 = 5, the code in benches/trim_code.inc that every transistor bench runs (trim_code, 0 codes off), and code 5 holds 280.2 mV at mean less 3 sigma (own row pick_margin). A first pass at 3 or above leaves no room for a full guard step below code 7, and the controller flags that case.
+The controller adds one guard step of one code to the first pass, so it picks 0 + 1 = 1, the code in benches/trim_code.inc that every transistor bench runs (trim_code, 0 codes off). Code 1 holds 223.1 mV at mean less 3 sigma on the model's figures (own row pick_margin), and 216.2 mV in the wmargin bench's own samples. Only a first pass at code 7 leaves no room for the guard step, and the controller flags that case.
 
-The failing case of the first cut, VREF at 0.232 V at slow, now writes at all of codes 0 to 3 (own row code_one_case, 4 of 4), since code 0's own margin rose to 258.8 mV with the wider clamp. At code 0's own margin all four codes write as well (own row code_zero_level).
+The failing case of the first cut, VREF at 0.232 V at slow, now writes at all of codes 0 to 3 (own row code_one_case, 4 of 4), since code 0's own margin rose to 257.5 mV with the wider clamp. At code 0's own margin all four codes write as well (own row code_zero_level).
 
 ### Trim at a low supply
 
@@ -118,7 +118,7 @@ At 1.08 V code 0 passes on every die, so the pick decides nothing there. `make t
 - At that supply it takes the far cell's own sensitivities: the code-0 margin with each of the cell's 24 device parameters moved 2 kit sigma up and down (8 steps of 0.625 mV in a window of 80 mV either side of the nominal level), by central differences. It shifts the cell along those sensitivities to mean less 3 sigma of this margin, and prints that kit sigma beside the sampled one.
 - On the transistors it bisects that shifted cell's margin at the model's first pass and at the code below (-0.10 to +0.10 V in 7 steps, 1.56 mV), and compares each with the model's figure, the nominal margin less 3 sigma, in standard errors of 3 sigma from the samples (3 sigma divided by the root of twice the samples less one, about 13% of 3 sigma). The cell shifted along the static trip's sensitivities (the vmin bench's cell) is bisected at the same two codes for comparison, and code 0 is tried once with VREF at VSS.
 
-The run at slow (`make trim-low`, extracted column, 116 min of CPU on a loaded machine) gave:
+The run at slow (`make trim-low`, extracted column, 178.5 min of CPU with other simulations running beside it) gave:
 
 | Figure | Value |
 |---|---|
@@ -129,7 +129,7 @@ The run at slow (`make trim-low`, extracted column, 116 min of CPU on a loaded m
 | Samples whose control failed | 3 of 30 |
 | Kit sigma of the code-0 margin, far cell's devices only | 9.0 mV |
 | Largest sensitivities (mV a sigma) | access_qb vth -8.0, access_q vth -3.4, pull_up_qb vth +2.0 |
-| Model's first pass, pick | 6, 7 with no full guard step |
+| Model's first pass, pick | 6, 7 |
 | Code 0, shifted cell | fails |
 | Code 5: model, shifted cell, static-trip cell | -5.7, +9.4 (2.5 standard errors), +10.9 mV |
 | Code 6: model, shifted cell, static-trip cell | +0.6, +17.2 (2.8 standard errors), +18.8 mV |
@@ -182,7 +182,7 @@ Sensitivities and shifts at slow (vmin bench, `signoff sim signoff/sram64x4.toml
 
 A wider access device writes worse here, which fits the inverse narrow-width effect of the lv NMOS at 0.15 um (Bit cell, Read stability and leakage). The static trip falls from 313.5 to 235.2 mV with the shifts, which is 2.99 times the 26.2 mV kit sigma, so the trip is close to linear over the shift.
 
-The kit sigma of the static trip, 26.2 mV, is larger than the 19.9 mV that the trim bench samples for the dynamic flip level at code 0 (30 samples, every device of the column drawing its own mismatch). The vmin bench checks the shift against the dynamic write with the wmargin bench's VREF bisection at 1.08 V and code 0 (8 steps, 3.1 mV). In the sign-off run:
+The kit sigma of the static trip, 26.2 mV, is larger than the 19.8 mV that the trim bench samples for the dynamic flip level at code 0 (30 samples, every device of the column drawing its own mismatch). The vmin bench checks the shift against the dynamic write with the wmargin bench's VREF bisection at 1.08 V and code 0 (8 steps, 3.1 mV). In the sign-off run:
 
 | Far cell | Flip level (mV) |
 |---|---|
@@ -190,7 +190,7 @@ The kit sigma of the static trip, 26.2 mV, is larger than the 19.9 mV that the t
 | substituted, zero shifts | written at 258.8, not at 261.9 |
 | substituted, shifted | 196.3 |
 
-The drop of 62.5 mV is 3.13 times the sampled sigma and 2.39 times the kit sigma of the static trip. The dynamic write is less sensitive to the cell's devices than the static trip, and at code 0 and 1.08 V the shift along the static sensitivities lands near the sampled 3-sigma level of the dynamic write. At 644.4 mV the same shift costs 24 to 26 mV at codes 5 and 6, about 1.8 sigma of the samples that the low-supply trim takes there (Trim at a low supply).
+The drop of 62.5 mV is 3.16 times the sampled sigma and 2.39 times the kit sigma of the static trip. The dynamic write is less sensitive to the cell's devices than the static trip, and at code 0 and 1.08 V the shift along the static sensitivities lands near the sampled 3-sigma level of the dynamic write. At 644.4 mV the same shift costs 24 to 26 mV at codes 5 and 6, about 1.8 sigma of the samples that the low-supply trim takes there (Trim at a low supply).
 
 ### Bisection
 
