@@ -34,7 +34,7 @@ module trimctl (
   endfunction
 
   // GUARD
-  // One guard step is one code; a first pass at 7 has no room for it.
+  // One guard step is one code, and a first pass at 7 has no room for it.
   logic       guard_short;
   logic [2:0] guarded_code;
 
