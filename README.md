@@ -224,8 +224,9 @@ and caches take more CPU than runs alone: on all eight cores a clean-clone run o
 36.0 min of wall time and 256.5 min of CPU, and the nbl bench's run at typical took 94 s there
 against 58 s alone. The pattern's five corners, the 30-sample benches (trim, wmargin, saoffset) and
 the model's five block sets take about three quarters of the run. The clean-clone run of this
-revision on all eight cores, with `make trim-low` running beside it for its first 9 minutes, took
-41.5 min of wall time and 287.8 min of CPU, and ended with the same verdicts.
+revision's code (043a5c1, later commits change only documents and comments) on all eight cores,
+with `make trim-low` running beside it for its first 9 minutes, took 41.5 min of wall time and
+287.8 min of CPU, and ended with the same verdicts.
 
 ## Timing
 
